@@ -1,0 +1,35 @@
+# ============================================================================
+# stability.py: phase margins from the stability bench
+# ============================================================================
+
+import math
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure.loopgain import phase_margin  # noqa: E402
+from measure.waves import read_table  # noqa: E402
+
+CONFIGURATIONS = {"a": "stage1_mdac", "b": "stage1_integrator", "c": "stage2_mdac", "d": "stage2_integrator"}
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    names = ["frequency"] + [f"t{key}_{part}" for key in CONFIGURATIONS for part in ("re", "im")]
+    wave = read_table(folder / "loopgain.txt", names)
+    margins = {}
+    for key, label in CONFIGURATIONS.items():
+        gain = wave[f"t{key}_re"] + 1j * wave[f"t{key}_im"]
+        margins[key], crossover = phase_margin(wave["frequency"], gain)
+        print(f"dc_gain_{label}_db = {20 * math.log10(abs(gain[0])):.2f}")
+        print(f"crossover_{label}_mhz = {crossover / 1e6:.2f}")
+        print(f"pm_{label}_deg = {margins[key]:.2f}")
+    print(f"pm_mdac_deg = {margins['a']:.2f}")
+    print(f"pm_integrator_deg = {margins['b']:.2f}")
+    print(f"pm_stage2_deg = {min(margins['c'], margins['d']):.2f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,280 @@
+BAOS stability: OTA loop gains in the MDAC and integrator configurations
+
+.include ../cells/frontend.sp
+.include rig.sp
+
+* hand-run defaults; the corner sets its own
+.param vdd=1.8 vddd=1.8
+.param cselp1=0 cselp0=1 cselt1=1 cselt0=0
+
+* ----------------------------------------------------------------------------
+* Supplies, ramped from 0 V
+* ----------------------------------------------------------------------------
+
+vdda vddas 0 pwl(0 0 50n {vdd})
+rvdda vddas vdda 0.5
+cvdda vdda 0 2n
+vddd vddds 0 pwl(0 0 50n {vddd})
+rvddd vddds vddd 0.5
+cvddd vddd 0 2n
+
+* static control levels
+vhi hi 0 {vddd}
+vlo lo 0 0
+vsp csp1 0 {cselp1*vddd}
+vsp0 csp0 0 {cselp0*vddd}
+vst cst1 0 {cselt1*vddd}
+vst0 cst0 0 {cselt0*vddd}
+
+* ----------------------------------------------------------------------------
+* Operating front end: the voltages that the floating nodes take
+* ----------------------------------------------------------------------------
+
+* Pipeline mode at zero input. Its node voltages at the end of each phase
+* set the DC-only holds of the loop-gain instances below.
+rinp vcm vinp 100
+rinn vcm vinn 100
+vrst rsts 0 pwl(0 0 150n 0 150.2n {vddd})
+rrst rsts rst_n 100
+xtr vdda vddd 0 vinp vinn vcm refp refn ibias1 ibias2 clk rst_n lo
++ csp1 csp0 resp resn d1h d1l d2h d2l d3h d3l bit test_on frontend
+
+* DC-only holds: 1 GH is a short for the operating point and open above 1 Hz
+vhcmca1 hcmca1 0 {vdd/2}
+vhcmca2 hcmca2 0 {vdd/2}
+vhcmcs2 hcmcs2 0 {vdd/2}
+vhgate1 hgate1 0 {vdd}
+vhgate2 hgate2 0 {vdd}
+vhgin   hgin   0 {vdd}
+vhsum   hsum   0 0.5
+
+* ----------------------------------------------------------------------------
+* Loop gain: inject at the OTA inputs, return at the open CFT
+* ----------------------------------------------------------------------------
+
+* Each configuration has the stage under test (CFT open, the loop broken
+* between the Cf top plate and the summing node), a replica whose summing
+* node loads the return node as the real one does, and the real next stage
+* as the load. The replica's own Cf is isolated.
+vinj inj 0 dc 0 ac 1
+
+.subckt inject vcmi sump sumn inj
+bp sump 0 v = v(vcmi) + 0.5*v(inj)
+bn sumn 0 v = v(vcmi) - 0.5*v(inj)
+.ends inject
+
+.subckt hold node level
+lh node level 1g
+.ends hold
+
+* ---- A: stage 1, MDAC configuration (d = 0), pipeline CSEL
+*                                                      TOP OSH CFT CFI CFO INA INB INC IND DPA DPB DPC DPD DNA DNB DNC DND
+xa  vdda vddd 0 vcm vcm aop aon refp refn vcm iba csp1 csp0 lo hi
++ lo lo lo lo hi lo lo lo lo hi hi lo lo lo lo hi hi mdac
+xar vdda vddd 0 vcm vcm arp arn refp refn vcm ibar csp1 csp0 lo hi
++ lo lo lo lo lo lo lo lo lo hi hi lo lo lo lo hi hi mdac
+xal vdda vddd 0 aop aon alp aln refp refn vcm ibal csp1 csp0 hi lo
++ hi hi hi hi lo hi hi hi hi lo lo lo lo lo lo lo lo mdac
+xac1 vddd 0 aop aon refp refn vcm hi lo vddd 0 ac1p ac1n comparator
+xac2 vddd 0 aop aon refp refn vcm hi lo 0 0 ac2p ac2n comparator
+cwaop aop 0 50f
+cwaon aon 0 50f
+xai xa.vcmi xa.sump xa.sumn inj inject
+vaj1 xa.ftp xar.sump 0
+vaj2 xa.ftn xar.sumn 0
+xha1 xa.ftp hsum hold
+xha2 xa.ftn hsum hold
+xha3 xar.ftp hsum hold
+xha4 xar.ftn hsum hold
+xha5 xar.fbp vcm hold
+xha6 xar.fbn vcm hold
+xha7 xa.xota.cmc hcmca1 hold
+xha8 xar.xota.cmc hcmca1 hold
+xha9 xal.xota.cmc hcmcs2 hold
+xha10 xa.xsw.xcfop.gate hgate1 hold
+xha11 xa.xsw.xcfon.gate hgate1 hold
+xhxalinap xal.xsw.xinap.gate hgin hold
+xhxalinbp xal.xsw.xinbp.gate hgin hold
+xhxalincp xal.xsw.xincp.gate hgin hold
+xhxalindp xal.xsw.xindp.gate hgin hold
+xhxalinan xal.xsw.xinan.gate hgin hold
+xhxalinbn xal.xsw.xinbn.gate hgin hold
+xhxalincn xal.xsw.xincn.gate hgin hold
+xhxalindn xal.xsw.xindn.gate hgin hold
+xhxalcfip xal.xsw.xcfip.gate hgin hold
+xhxalcfin xal.xsw.xcfin.gate hgin hold
+
+* ---- B: stage 1, integrator configuration (y = +1), test CSEL
+xb  vdda vddd 0 vcm vcm bop bon refp refn vcm ibb cst1 cst0 lo hi
++ lo lo lo lo hi lo lo lo lo hi lo lo lo lo lo lo lo mdac
+xbr vdda vddd 0 vcm vcm brp brn refp refn vcm ibbr cst1 cst0 lo hi
++ lo lo lo lo lo lo lo lo lo hi lo lo lo lo lo lo lo mdac
+xbl vdda vddd 0 bop bon blp bln refp refn vcm ibbl cst1 cst0 hi lo
++ hi hi lo lo lo hi hi hi hi lo lo lo lo lo lo lo lo mdac
+xbc1 vddd 0 bop bon refp refn vcm hi lo vddd 0 bc1p bc1n comparator
+xbc2 vddd 0 bop bon refp refn vcm hi lo 0 0 bc2p bc2n comparator
+cwbop bop 0 50f
+cwbon bon 0 50f
+xbi xb.vcmi xb.sump xb.sumn inj inject
+vbj1 xb.ftp xbr.sump 0
+vbj2 xb.ftn xbr.sumn 0
+xhb1 xb.ftp hsum hold
+xhb2 xb.ftn hsum hold
+xhb3 xbr.ftp hsum hold
+xhb4 xbr.ftn hsum hold
+xhb5 xbr.fbp vcm hold
+xhb6 xbr.fbn vcm hold
+xhb7 xb.xota.cmc hcmca1 hold
+xhb8 xbr.xota.cmc hcmca1 hold
+xhb9 xbl.xota.cmc hcmcs2 hold
+xhb10 xb.xsw.xcfop.gate hgate1 hold
+xhb11 xb.xsw.xcfon.gate hgate1 hold
+xhb12 xbl.ftp hsum hold
+xhb13 xbl.ftn hsum hold
+xhb14 xbl.fbp vcm hold
+xhb15 xbl.fbn vcm hold
+xhxbbp xb.bbp vcm hold
+xhxbbn xb.bbn vcm hold
+xhxbcp xb.bcp vcm hold
+xhxbcn xb.bcn vcm hold
+xhxbdp xb.bdp vcm hold
+xhxbdn xb.bdn vcm hold
+xhxbrbp xbr.bbp vcm hold
+xhxbrbn xbr.bbn vcm hold
+xhxbrcp xbr.bcp vcm hold
+xhxbrcn xbr.bcn vcm hold
+xhxbrdp xbr.bdp vcm hold
+xhxbrdn xbr.bdn vcm hold
+xhxblinap xbl.xsw.xinap.gate hgin hold
+xhxblinbp xbl.xsw.xinbp.gate hgin hold
+xhxblincp xbl.xsw.xincp.gate hgin hold
+xhxblindp xbl.xsw.xindp.gate hgin hold
+xhxblinan xbl.xsw.xinan.gate hgin hold
+xhxblinbn xbl.xsw.xinbn.gate hgin hold
+xhxblincn xbl.xsw.xincn.gate hgin hold
+xhxblindn xbl.xsw.xindn.gate hgin hold
+
+* ---- C: stage 2, MDAC configuration (d = 0), pipeline CSEL
+xc  vdda vddd 0 vcm vcm cop con refp refn vcm ibc csp1 csp0 lo hi
++ lo lo lo lo hi lo lo lo lo hi hi lo lo lo lo hi hi mdac
+xcr vdda vddd 0 vcm vcm crp crn refp refn vcm ibcr csp1 csp0 lo hi
++ lo lo lo lo lo lo lo lo lo hi hi lo lo lo lo hi hi mdac
+xcl 0 vddd cop con vcm backend_load
+xcc1 vddd 0 cop con refp refn vcm hi lo vddd 0 cc1p cc1n comparator
+xcc2 vddd 0 cop con refp refn vcm hi lo 0 0 cc2p cc2n comparator
+cwcop cop 0 30f
+cwcon con 0 30f
+xci xc.vcmi xc.sump xc.sumn inj inject
+vcj1 xc.ftp xcr.sump 0
+vcj2 xc.ftn xcr.sumn 0
+xhc1 xc.ftp hsum hold
+xhc2 xc.ftn hsum hold
+xhc3 xcr.ftp hsum hold
+xhc4 xcr.ftn hsum hold
+xhc5 xcr.fbp vcm hold
+xhc6 xcr.fbn vcm hold
+xhc7 xc.xota.cmc hcmca2 hold
+xhc8 xcr.xota.cmc hcmca2 hold
+xhc10 xc.xsw.xcfop.gate hgate2 hold
+xhc11 xc.xsw.xcfon.gate hgate2 hold
+
+* ---- D: stage 2, integrator configuration (y = +1), test CSEL
+xd  vdda vddd 0 vcm vcm dop don refp refn vcm ibd cst1 cst0 lo hi
++ lo lo lo lo hi lo lo lo lo hi hi hi lo lo lo lo hi mdac
+xdr vdda vddd 0 vcm vcm drp drn refp refn vcm ibdr cst1 cst0 lo hi
++ lo lo lo lo lo lo lo lo lo hi hi hi lo lo lo lo hi mdac
+xdl 0 vddd dop don vcm backend_load
+xdc1 vddd 0 dop don refp refn vcm hi lo vddd vddd dc1p dc1n comparator
+xdc2 vddd 0 dop don refp refn vcm hi lo 0 0 dc2p dc2n comparator
+cwdop dop 0 30f
+cwdon don 0 30f
+xdi xd.vcmi xd.sump xd.sumn inj inject
+vdj1 xd.ftp xdr.sump 0
+vdj2 xd.ftn xdr.sumn 0
+xhd1 xd.ftp hsum hold
+xhd2 xd.ftn hsum hold
+xhd3 xdr.ftp hsum hold
+xhd4 xdr.ftn hsum hold
+xhd5 xdr.fbp vcm hold
+xhd6 xdr.fbn vcm hold
+xhd7 xd.xota.cmc hcmca2 hold
+xhd8 xdr.xota.cmc hcmca2 hold
+xhd10 xd.xsw.xcfop.gate hgate2 hold
+xhd11 xd.xsw.xcfon.gate hgate2 hold
+
+* bias currents of the loop-gain instances
+iiba vdda iba 10u
+iibar vdda ibar 10u
+iibal vdda ibal 10u
+iibb vdda ibb 10u
+iibbr vdda ibbr 10u
+iibbl vdda ibbl 10u
+iibc vdda ibc 10u
+iibcr vdda ibcr 10u
+iibd vdda ibd 10u
+iibdr vdda ibdr 10u
+
+* ----------------------------------------------------------------------------
+* Run: transient for the holds, then the loop gains
+* ----------------------------------------------------------------------------
+
+* Phase ends of cycle 14: phase 1 ends at 1449.5 ns, phase 2 at 1499.5 ns.
+.tran 0.1n 1.5u
+
+.control
+save v(xtr.xs1.xota.cmc) v(xtr.xs2.xota.cmc) v(xtr.xs1.xsw.xcfop.gate)
++ v(xtr.xs2.xsw.xcfop.gate) v(xtr.xs2.xsw.xinap.gate) v(xtr.xs1.sump)
++ v(xtr.r1p) v(xtr.r1n) v(resp) v(resn)
+run
+meas tran cmca1 find v(xtr.xs1.xota.cmc) at=1499.5n
+meas tran cmca2 find v(xtr.xs2.xota.cmc) at=1449.5n
+meas tran cmcs2 find v(xtr.xs2.xota.cmc) at=1499.5n
+meas tran gate1 find v(xtr.xs1.xsw.xcfop.gate) at=1499.5n
+meas tran gate2 find v(xtr.xs2.xsw.xcfop.gate) at=1449.5n
+meas tran gatein find v(xtr.xs2.xsw.xinap.gate) at=1499.5n
+meas tran vsum find v(xtr.xs1.sump) at=1499.5n
+meas tran cm1p find v(xtr.r1p) at=1499.5n
+meas tran cm1n find v(xtr.r1n) at=1499.5n
+meas tran cm2p find v(resp) at=1449.5n
+meas tran cm2n find v(resn) at=1449.5n
+alter vhcmca1 dc = cmca1
+alter vhcmca2 dc = cmca2
+alter vhcmcs2 dc = cmcs2
+alter vhgate1 dc = gate1
+alter vhgate2 dc = gate2
+alter vhgin dc = gatein
+alter vhsum dc = vsum
+op
+echo "cmc_stage1_v = $&cmca1"
+echo "cmc_stage2_v = $&cmca2"
+echo "gate_cfo1_v = $&gate1"
+echo "gate_cfo2_v = $&gate2"
+echo "gate_in_v = $&gatein"
+echo "summing_node_v = $&vsum"
+let tran_cm1 = (cm1p + cm1n)/2
+let tran_cm2 = (cm2p + cm2n)/2
+let op_cm_a = (v(aop) + v(aon))/2
+let op_cm_c = (v(cop) + v(con))/2
+let dr11_a = (op_cm_a - tran_cm1)*1e3
+let dr11_c = (op_cm_c - tran_cm2)*1e3
+echo "op_cm_stage1_mv_from_tran = $&dr11_a"
+echo "op_cm_stage2_mv_from_tran = $&dr11_c"
+ac dec 40 1k 5g
+set wr_singlescale
+set wr_vecnames
+let ta = -(v(xa.ftp) - v(xa.ftn))
+let tb = -(v(xb.ftp) - v(xb.ftn))
+let tc = -(v(xc.ftp) - v(xc.ftn))
+let td = -(v(xd.ftp) - v(xd.ftn))
+let ta_re = real(ta)
+let ta_im = imag(ta)
+let tb_re = real(tb)
+let tb_im = imag(tb)
+let tc_re = real(tc)
+let tc_im = imag(tc)
+let td_re = real(td)
+let td_im = imag(td)
+wrdata loopgain.txt ta_re ta_im tb_re tb_im tc_re tc_im td_re td_im
+.endc
+
+.end

@@ -1,0 +1,59 @@
+# ============================================================================
+# startup.py: settling from power-up, and test mode held from reset
+# ============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure.fits import decisions  # noqa: E402
+from measure.timing import settle_cycles  # noqa: E402
+from measure.waves import crossings, read_table, sample  # noqa: E402
+
+PERIOD = 100e-9
+TOLERANCE = 1.6e-3
+# A dead stage (bias off, outputs at a rail) can hold a constant residue.
+# Its final residue must also lie near the ideal one, and its output
+# common mode near VCM, or it has not started at all.
+ALIVE_RESIDUE = 16e-3
+ALIVE_COMMON_MODE = 50e-3
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
+    wave = read_table(folder / "startup.txt", ["time", "vdda", "vddd", "vin", "vref", "vcm", "r1", "r1cm", "d1h", "d1l"])
+    time = wave["time"]
+
+    up = max(crossings(time, wave["vdda"], 0.9 * vdd, +1)[0], crossings(time, wave["vddd"], 0.9 * vddd, +1)[0])
+    ends = np.arange(np.ceil(up / PERIOD), np.floor(time[-1] / PERIOD)) * PERIOD + 99.5e-9
+    ends = ends[ends < time[-1]]
+    residue = sample(time, wave["r1"], ends)
+    settled = settle_cycles(residue, TOLERANCE)
+
+    last = ends[-3:]
+    d = decisions(sample(time, wave["d1h"], last - 20e-9).mean() > vddd / 2, sample(time, wave["d1l"], last - 20e-9).mean() > vddd / 2)
+    ideal = 2 * sample(time, wave["vin"], last).mean() - d * sample(time, wave["vref"], last).mean()
+    residue_miss = abs(residue[-3:].mean() - ideal)
+    common_miss = abs(sample(time, wave["r1cm"], last).mean() - sample(time, wave["vcm"], last).mean())
+    alive = residue_miss < ALIVE_RESIDUE and common_miss < ALIVE_COMMON_MODE
+    print(f"residue_from_ideal_mv = {residue_miss * 1e3:.4f}")
+    print(f"output_cm_from_vcm_mv = {common_miss * 1e3:.4f}")
+    print(f"alive = {int(alive)}")
+    # A stage that never came alive has not settled within the run.
+    print(f"settle_cycles = {settled if alive else len(ends)}")
+
+    test = read_table(folder / "startup_test.txt", ["time", "clk", "bit", "test_on"])
+    rises = crossings(test["time"], test["test_on"], vddd / 2, +1)
+    if rises.size:
+        print(f"test_on_after_reset_ns = {(rises[0] - 300e-9) * 1e9:.2f}")
+    toggles = sum(crossings(test["time"], test["bit"], vddd / 2, sign).size for sign in (+1, -1))
+    print(f"test_bit_toggles = {toggles}")
+
+
+if __name__ == "__main__":
+    main()

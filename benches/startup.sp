@@ -1,0 +1,69 @@
+BAOS startup: front end from 0 V supplies to a settled residue
+
+.include ../cells/frontend.sp
+.include rig.sp
+
+* hand-run defaults; the corner sets its own
+.param vdd=1.8 vddd=1.8
+.param cselp1=0 cselp0=1 cselt1=1 cselt0=0
+.param test=0
+
+* ----------------------------------------------------------------------------
+* Supplies from 0 V in 200 ns, reset released at 300 ns
+* ----------------------------------------------------------------------------
+
+vdda vddas 0 pwl(0 0 200n {vdd})
+rvdda vddas vdda 0.5
+cvdda vdda 0 2n
+vddd vddds 0 pwl(0 0 200n {vddd})
+rvddd vddds vddd 0.5
+cvddd vddd 0 2n
+
+* ----------------------------------------------------------------------------
+* Input at 0.15 V differential, ideal residue 0.3 V
+* ----------------------------------------------------------------------------
+
+vinp inps 0 pwl(0 0 200n {vdd/2+0.075})
+rinp inps vinp 100
+vinn inns 0 pwl(0 0 200n {vdd/2-0.075})
+rinn inns vinn 100
+vrst rsts 0 pwl(0 0 300n 0 300.2n {vddd})
+rrst rsts rst_n 100
+
+* The second run holds TEST_EN high through reset and power-up.
+vten tens 0 pwl(0 0 200n {test*vddd})
+rten tens test_en 100
+vcs1 csel1 0 {(test*cselt1+(1-test)*cselp1)*vddd}
+vcs0 csel0 0 {(test*cselt0+(1-test)*cselp0)*vddd}
+
+xdut vdda vddd 0 vinp vinn vcm refp refn ibias1 ibias2 clk rst_n test_en
++ csel1 csel0 resp resn d1h d1l d2h d2l d3h d3l bit test_on frontend
+
+.tran 0.1n 4u
+
+.control
+save v(vdda) v(vddd) v(vinp) v(vinn) v(refp) v(refn) v(vcm) v(xdut.r1p) v(xdut.r1n)
++ v(d1h) v(d1l) v(bit) v(test_on) v(clk)
+run
+set wr_singlescale
+set wr_vecnames
+let vdda = v(vdda)
+let vddd = v(vddd)
+let vin = v(vinp) - v(vinn)
+let vref = v(refp) - v(refn)
+let vcm = v(vcm)
+let r1 = v(xdut.r1p) - v(xdut.r1n)
+let r1cm = (v(xdut.r1p) + v(xdut.r1n))/2
+let d1h = v(d1h)
+let d1l = v(d1l)
+wrdata startup.txt vdda vddd vin vref vcm r1 r1cm d1h d1l
+alterparam test=1
+reset
+run
+let bit = v(bit)
+let test_on = v(test_on)
+let clk = v(clk)
+wrdata startup_test.txt clk bit test_on
+.endc
+
+.end

@@ -1,0 +1,41 @@
+# ============================================================================
+# fits.py: residue and chain transfer errors, offset removed
+# ============================================================================
+
+import numpy as np
+
+FULL_SCALE = 1.6
+
+
+def decisions(high, low):
+    """1.5-bit decision d = H + L - 1 from thermometer bits."""
+    high, low = np.asarray(high, int), np.asarray(low, int)
+    if np.any(high & ~low & 1):
+        raise ValueError("a high bit is set without its low bit")
+    return high + low - 1
+
+
+def residue_error_pct(vin, vres, d, vref):
+    """Largest residue error against 2 vin - d Vref, common offset removed, in % FS."""
+    vin, vres, d = map(np.asarray, (vin, vres, d))
+    if not (vin.size == vres.size == d.size) or vin.size < 2:
+        raise ValueError("vin, vres and d need one value each per level, at least two levels")
+    error = vres - (2 * vin - d * vref)
+    error = error - error.mean()
+    return float(np.max(np.abs(error)) / FULL_SCALE * 100)
+
+
+def redundancy_misses(vin, d, vref):
+    """Levels whose decision leaves the residue outside +-Vref."""
+    vin, d = np.asarray(vin), np.asarray(d)
+    return int(np.sum(np.abs(2 * vin - d * vref) > vref))
+
+
+def chain_error_pct(vin, d1, d2, r2, vref):
+    """Input-referred error of d1/2 + d2/4 + r2/4 (Vref units for d), common offset removed, in % FS."""
+    vin, d1, d2, r2 = map(np.asarray, (vin, d1, d2, r2))
+    if not (vin.size == d1.size == d2.size == r2.size) or vin.size < 2:
+        raise ValueError("each input needs one value per level, at least two levels")
+    error = d1 * vref / 2 + d2 * vref / 4 + r2 / 4 - vin
+    error = error - error.mean()
+    return float(np.max(np.abs(error)) / FULL_SCALE * 100)
