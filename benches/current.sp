@@ -39,7 +39,7 @@ xdut vdda vddd 0 vinp vinn vcm refp refn ibias1 ibias2 clk rst_n test_en
 * Average over 20 cycles after start-up
 * ----------------------------------------------------------------------------
 
-.tran 0.1n 3u
+.tran 0.1n 3u 0 10n
 
 .meas tran idda avg i(vdda) from=1u to=3u
 .meas tran iddd avg i(vddd) from=1u to=3u

@@ -69,7 +69,7 @@ xdut vdda vddd 0 vinp vinn vcm refp refn ibias1 ibias2 clk rst_n test_en
 * Run
 * ----------------------------------------------------------------------------
 
-.tran 0.1n 4u
+.tran 0.1n 4u 0 10n
 
 .control
 save v(vinp) v(vinn) v(refp) v(refn) v(xdut.r1p) v(xdut.r1n) v(resp) v(resn)

@@ -26,7 +26,7 @@ vcs0 csel0 0 {cselp0*vddd}
 xdut vdda vddd 0 vinp vinn vcm refp refn ibias1 ibias2 clk rst_n test_en
 + csel1 csel0 resp resn d1h d1l d2h d2l d3h d3l bit test_on frontend
 
-.tran 0.1n 1.2u
+.tran 0.1n 1.2u 0 10n
 
 .meas tran r1p avg v(xdut.r1p) from=1099n to=1099.5n
 .meas tran r1n avg v(xdut.r1n) from=1099n to=1099.5n

@@ -40,7 +40,7 @@ xdut vdda vddd 0 vinp vinn vcm refp refn ibias1 ibias2 clk rst_n test_en
 * Run: 2 synchroniser cycles, 12 settling bits and a 128-bit frame
 * ----------------------------------------------------------------------------
 
-.tran 0.1n 14.4u
+.tran 0.1n 14.4u 0 10n
 
 * Floating Cf plates of stage 2 while it samples
 .meas tran cf2_top_min min v(xdut.xs2.ftp) from=1u to=14.4u

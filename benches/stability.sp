@@ -219,7 +219,7 @@ iibdr vdda ibdr 10u
 * ----------------------------------------------------------------------------
 
 * Phase ends of cycle 14: phase 1 ends at 1449.5 ns, phase 2 at 1499.5 ns.
-.tran 0.1n 1.5u
+.tran 0.1n 1.5u 0 10n
 
 .control
 save v(xtr.xs1.xota.cmc) v(xtr.xs2.xota.cmc) v(xtr.xs1.xsw.xcfop.gate)

@@ -39,7 +39,7 @@ vcs0 csel0 0 {(test*cselt0+(1-test)*cselp0)*vddd}
 xdut vdda vddd 0 vinp vinn vcm refp refn ibias1 ibias2 clk rst_n test_en
 + csel1 csel0 resp resn d1h d1l d2h d2l d3h d3l bit test_on frontend
 
-.tran 0.1n 4u
+.tran 0.1n 4u 0 10n
 
 .control
 save v(vdda) v(vddd) v(vinp) v(vinn) v(refp) v(refn) v(vcm) v(xdut.r1p) v(xdut.r1n)

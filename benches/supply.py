@@ -14,20 +14,22 @@ from measure.timing import largest_shift  # noqa: E402
 from measure.waves import read_table, sample  # noqa: E402
 
 PERIOD = 100e-9
-POSITIONS = 5
-QUIET = np.arange(12, 16)
-RIPPLED = np.arange(16, 24)
+POSITIONS = (1, 13, 25, 37, 49)
+QUIET = np.arange(8, 12)
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
+    wave = read_table(folder / "supply.txt", ["time", "r1"])
+
+    def residue(cycles):
+        return sample(wave["time"], wave["r1"], cycles * PERIOD + 99.5e-9)
+
+    quiet = residue(QUIET)
     shifts = []
-    for index in range(POSITIONS):
-        wave = read_table(folder / f"supply_{index}.txt", ["time", "r1"])
-        quiet = sample(wave["time"], wave["r1"], QUIET * PERIOD + 99.5e-9)
-        rippled = sample(wave["time"], wave["r1"], RIPPLED * PERIOD + 99.5e-9)
-        shifts.append(largest_shift(quiet, rippled))
-        print(f"shift_{index}_mv = {shifts[-1] * 1e3:.5f}")
+    for block, position in enumerate(POSITIONS):
+        shifts.append(largest_shift(quiet, residue(12 + 4 * block + np.arange(4))))
+        print(f"shift_{position}ns_mv = {shifts[-1] * 1e3:.5f}")
     print(f"residue_shift_mv = {max(shifts) * 1e3:.5f}")
 
 

@@ -6,22 +6,24 @@ BAOS supply: stage-1 residue shift from a square wave on VDDA
 * hand-run defaults; the corner sets its own
 .param vdd=1.8 vddd=1.8
 .param cselp1=0 cselp0=1
-.param edge=25n
 
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
 
-* Quiet up to cycle 16, then 50 mVpp at 2.5 MHz with 1 ns edges. Every edge
-* lands edge seconds into phase 2, where stage 1 amplifies: rising in cycles
-* 16 and 20, falling in cycles 18 and 22.
-vdda vddas 0 pwl(0 0 50n {vdd}
-+ {1650n+edge} {vdd} {1651n+edge} {vdd+0.025}
-+ {1850n+edge} {vdd+0.025} {1851n+edge} {vdd-0.025}
-+ {2050n+edge} {vdd-0.025} {2051n+edge} {vdd+0.025}
-+ {2250n+edge} {vdd+0.025} {2251n+edge} {vdd-0.025})
+* VDDA sits at the low level of the wave through the quiet cycles 8 to 11.
+* From cycle 12 on, 50 mVpp at 2.5 MHz with 1 ns edges, in five blocks of
+* four cycles. In block b the edges land 1, 13, 25, 37 and 49 ns into phase 2,
+* where stage 1 amplifies, rising in cycle 12 + 4b and falling two cycles later.
+vdda vddas 0 pwl(0 0 50n {vdd-0.025}
++ 1251n {vdd-0.025} 1252n {vdd+0.025} 1451n {vdd+0.025} 1452n {vdd-0.025}
++ 1663n {vdd-0.025} 1664n {vdd+0.025} 1863n {vdd+0.025} 1864n {vdd-0.025}
++ 2075n {vdd-0.025} 2076n {vdd+0.025} 2275n {vdd+0.025} 2276n {vdd-0.025}
++ 2487n {vdd-0.025} 2488n {vdd+0.025} 2687n {vdd+0.025} 2688n {vdd-0.025}
++ 2899n {vdd-0.025} 2900n {vdd+0.025} 3099n {vdd+0.025} 3100n {vdd-0.025})
+* no bench decoupling on VDDA, so the edges reach the pin as driven
 rvdda vddas vdda 0.5
-cvdda vdda 0 2n
+cvdda vdda 0 100p
 vddd vddds 0 pwl(0 0 50n {vddd})
 rvddd vddds vddd 0.5
 cvddd vddd 0 2n
@@ -44,25 +46,18 @@ xdut vdda vddd 0 vinp vinn vcm refp refn ibias1 ibias2 clk rst_n test_en
 + csel1 csel0 resp resn d1h d1l d2h d2l d3h d3l bit test_on frontend
 
 * ----------------------------------------------------------------------------
-* One run for each edge position, from 1 ns into phase 2 to 1 ns before
-* stage 2 samples
+* Run
 * ----------------------------------------------------------------------------
 
-.tran 0.1n 2.4u
+.tran 0.1n 3.2u 0 10n
 
 .control
 save v(xdut.r1p) v(xdut.r1n)
+run
 set wr_singlescale
 set wr_vecnames
-let k = 0
-foreach position 1n 13n 25n 37n 49n
-  alterparam edge = $position
-  reset
-  run
-  let r1 = v(xdut.r1p) - v(xdut.r1n)
-  wrdata supply_{$&k}.txt r1
-  let k = k + 1
-end
+let r1 = v(xdut.r1p) - v(xdut.r1n)
+wrdata supply.txt r1
 .endc
 
 .end

@@ -10,7 +10,9 @@
 + CMS CMA TOP OSH CFT CFI CFO INA INB INC IND DPA DPB DPC DPD DNA DNB DNC DND
 
 * amplifier
-xota VDDA VSS sump sumn OUTP OUTN VCM vcmi IBIAS CSEL1 CSEL0 CMS CMA ota
+* OUTP rises with the OTA's INP, so the P-side summing node, which Cf ties
+* to OUTP, goes to INN.
+xota VDDA VSS sumn sump OUTP OUTN VCM vcmi IBIAS CSEL1 CSEL0 CMS CMA ota
 
 * capacitor arrays
 xcaps VSS sump sumn ftp ftn fbp fbn bap bbp bcp bdp ban bbn bcn bdn mdac_caps

@@ -1,0 +1,193 @@
+* ============================================================================
+* ota.sp: two-stage Miller OTA with switched-capacitor CMFB
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Core: bias, VCMI, both stages, Miller bank
+* ----------------------------------------------------------------------------
+
+.subckt ota_core VDDA VSS INP INN OUTP OUTN VCMI IBIAS CSEL1 CSEL0 cmc vbref
+
+* bias reference and mirrors
+xmref   IBIAS IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ takes the 10 uA IBIAS
+xmnbp   vbp   IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ 10 uA into the PMOS reference
+xmpbp   vbp   vbp   VDDA  VDDA sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58        $ PMOS reference, 10 uA
+xmncp   vcp   IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ 10 uA into the cascode reference
+xmpcp   vcp   vcp   VDDA  VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ narrow diode sets the PMOS cascode gate
+xmpcn   vcn   vbp   VDDA  VDDA sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58        $ 10 uA into the cascode reference
+xmncn   vcn   vcn   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ narrow diode sets the NMOS cascode gate
+
+* CMFB reference, a half first stage at a quarter of the current
+xmri    ri    vbp   VDDA  VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58        $ one tail finger
+xmrin   rs    VCMI  ri    ri   sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ one input finger
+xmrs    rs    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ one sink finger
+xmrc    q     vcn   rs    VSS  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58     $ NMOS cascode over 4
+xmrk    q     vcp   rt    VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ PMOS cascode over 4
+xmrd    rt    q     VDDA  VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ one top finger, its gate is the balancing vcmp
+xmrm    vbref q     VDDA  VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ one xmcd finger at the same drain voltage
+xmnrf   vbref vbref VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ one xmcm finger
+
+* second-stage load reference
+xmnbl   vbl   IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ 10 uA
+xmpbl   vbl   vbl   VDDA  VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58        $ low density so the loads saturate close to VDDA
+
+* input common mode
+xmpvx   vx    vbp   VDDA  VDDA sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58        $ 10 uA into the level stack
+xmvxb   vx    vx    va    VSS  sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ wide replica of the follower
+xmvxa   va    va    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ near zero TC density
+xmfb    vy    vbp   VDDA  VDDA sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58        $ 20 uA follower bias, also the sourcing limit
+xmf1    vy    vx    VCMI  VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ dense follower, drops VCMI below va
+xmf2    VCMI  vy    VSS   VSS  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ shunt device, high Vt keeps xmf1 saturated
+
+* first stage
+xmt1    tail  vbp   VDDA  VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58        $ 60 uA tail in eight fingers
+xmt2    tail  vbp   VDDA  VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58        $ 60 uA tail in eight fingers
+xmt3    tail  vbp   VDDA  VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58        $ 60 uA tail in eight fingers
+xmt4    tail  vbp   VDDA  VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58        $ 60 uA tail in eight fingers
+xmt5    tail  vbp   VDDA  VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58        $ 60 uA tail in eight fingers
+xmt6    tail  vbp   VDDA  VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58        $ 60 uA tail in eight fingers
+xmt7    tail  vbp   VDDA  VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58        $ 60 uA tail in eight fingers
+xmt8    tail  vbp   VDDA  VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58        $ 60 uA tail in eight fingers
+xmip1   fn    INP   tail  tail sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ large area for flicker and offset
+xmip2   fn    INP   tail  tail sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ large area for flicker and offset
+xmip3   fn    INP   tail  tail sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ large area for flicker and offset
+xmip4   fn    INP   tail  tail sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ large area for flicker and offset
+xmin1   fp    INN   tail  tail sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ matched to xmip
+xmin2   fp    INN   tail  tail sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ matched to xmip
+xmin3   fp    INN   tail  tail sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ matched to xmip
+xmin4   fp    INN   tail  tail sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ matched to xmip
+xmsn1   fn    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ 50 uA fold sink in four fingers
+xmsn2   fn    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ 50 uA fold sink in four fingers
+xmsn3   fn    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ 50 uA fold sink in four fingers
+xmsn4   fn    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ 50 uA fold sink in four fingers
+xmsp1   fp    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ matched to xmsn
+xmsp2   fp    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ matched to xmsn
+xmsp3   fp    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ matched to xmsn
+xmsp4   fp    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ matched to xmsn
+xmcn    o1n   vcn   fn    VSS  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58        $ NMOS cascode
+xmcp    o1p   vcn   fp    VSS  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58        $ matched to xmcn
+xmkn    o1n   vcp   tn    VDDA sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58      $ PMOS cascode
+xmkp    o1p   vcp   tp    VDDA sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58      $ matched to xmkn
+xmqn1   tn    vcmp  VDDA  VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ top source in four fingers, set by the CMFB
+xmqn2   tn    vcmp  VDDA  VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ top source in four fingers, set by the CMFB
+xmqn3   tn    vcmp  VDDA  VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ top source in four fingers, set by the CMFB
+xmqn4   tn    vcmp  VDDA  VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ top source in four fingers, set by the CMFB
+xmqp1   tp    vcmp  VDDA  VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ matched to xmqn
+xmqp2   tp    vcmp  VDDA  VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ matched to xmqn
+xmqp3   tp    vcmp  VDDA  VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ matched to xmqn
+xmqp4   tp    vcmp  VDDA  VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ matched to xmqn
+
+* common-mode control
+xmcm1   vcmp  cmc   VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ turns the CMFB level into current
+xmcm2   vcmp  cmc   VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ turns the CMFB level into current
+xmcd1   vcmp  vcmp  VDDA  VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ gain of 2 into each top source
+xmcd2   vcmp  vcmp  VDDA  VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ gain of 2 into each top source
+
+* second stage
+xmdp    OUTP  o1n   VSS   VSS  sky130_fd_pr__nfet_01v8 w=30 l=0.25 ad=8.7 as=8.7 pd=60.58 ps=60.58       $ gm2, low overdrive for swing
+xmdn    OUTN  o1p   VSS   VSS  sky130_fd_pr__nfet_01v8 w=30 l=0.25 ad=8.7 as=8.7 pd=60.58 ps=60.58       $ matched to xmdp
+xmlp    OUTP  vbl   VDDA  VDDA sky130_fd_pr__pfet_01v8 w=160 l=0.5 ad=46.4 as=46.4 pd=320.58 ps=320.58   $ 150 uA load, wide for swing
+xmln    OUTN  vbl   VDDA  VDDA sky130_fd_pr__pfet_01v8 w=160 l=0.5 ad=46.4 as=46.4 pd=320.58 ps=320.58   $ matched to xmlp
+
+* Miller nulling resistors
+xrzp    o1n   zp    VSS   sky130_fd_pr__res_high_po w=0.69 l=6 $ about 3.3 kohm, a triode NMOS here peaked at slow
+xrzn    o1p   zn    VSS   sky130_fd_pr__res_high_po w=0.69 l=6 $ matched to xrzp
+
+* Miller bank, P side
+xcbp    zp    OUTP  sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xs0p    zp    CSEL0 s0p   VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ about 150 ohm on
+xc0p    s0p   OUTP  sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xs1p    zp    CSEL1 s1p   VSS  sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ twice xs0p for twice the load
+xc1p1   s1p   OUTP  sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xc1p2   s1p   OUTP  sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+
+* Miller bank, N side
+xcbn    zn    OUTN  sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xs0n    zn    CSEL0 s0n   VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ about 150 ohm on
+xc0n    s0n   OUTN  sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xs1n    zn    CSEL1 s1n   VSS  sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ twice xs0n for twice the load
+xc1n1   s1n   OUTN  sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xc1n2   s1n   OUTN  sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+
+* VCMI decoupling
+xcd1    VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcd2    VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcd3    VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcd4    VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcd5    VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcd6    VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcd7    VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcd8    VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcd9    VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcd10   VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcd11   VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcd12   VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcd13   VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcd14   VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcd15   VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcd16   VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+
+* Miller bank met3 plates (4 fF a unit) and output routing
+cwop    OUTP  VSS   40f
+cwon    OUTN  VSS   40f
+cwo1p   o1p   VSS   10f
+cwo1n   o1n   VSS   10f
+cwzp    zp    VSS   5f
+cwzn    zn    VSS   5f
+cwvcmp  vcmp  VSS   5f
+
+.ends ota_core
+
+* ----------------------------------------------------------------------------
+* Switched-capacitor CMFB
+* ----------------------------------------------------------------------------
+
+.subckt ota_cmfb VSS OUTP OUTN VCM CMS CMA cmc vbref
+
+* sense capacitors
+xcsp    OUTP  cmc   sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcsn    OUTN  cmc   sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* refresh capacitors
+xcrp    tp    bp    sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcrn    tn    bn    sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* The refresh capacitors are charged in the amplify phase and shared in the
+* sampling phase, so only the sense capacitors load the outputs in amplify.
+xsap    tp    CMA   VCM   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 50 fF only, weak drive at 0.81 V is enough
+xsbp    bp    CMA   vbref VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum charge injection
+xssp    tp    CMS   OUTP  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum junction on the output
+xscp    bp    CMS   cmc   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ twice the channel of xdcp
+xsan    tn    CMA   VCM   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xsap
+xsbn    bn    CMA   vbref VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xsbp
+xssn    tn    CMS   OUTN  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xssp
+xscn    bn    CMS   cmc   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xscp
+
+* Dummies on cmc take back the charge that xscp and xscn release when CMS
+* falls, because the hold charge on cmc sets the output common mode.
+xdcp    cmc   CMA   cmc   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half the channel of xscp
+xdcn    cmc   CMA   cmc   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half the channel of xscn
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+
+* met3 plates of the sense and refresh units
+cwcmc   cmc   VSS   4f
+cwbp    bp    VSS   2f
+cwbn    bn    VSS   2f
+
+.ends ota_cmfb
+
+* ----------------------------------------------------------------------------
+* OTA
+* ----------------------------------------------------------------------------
+
+.subckt ota VDDA VSS INP INN OUTP OUTN VCM VCMI IBIAS CSEL1 CSEL0 CMS CMA
+xcore   VDDA VSS INP INN OUTP OUTN VCMI IBIAS CSEL1 CSEL0 cmc vbref ota_core
+xcmfb   VSS OUTP OUTN VCM CMS CMA cmc vbref ota_cmfb
+.ends ota
