@@ -2,6 +2,7 @@ BAOS current: front-end supply current in pipeline mode
 
 .include ../cells/frontend.sp
 .include rig.sp
+.include pins.sp
 
 * hand-run defaults; the corner sets its own
 .param vdd=1.8 vddd=1.8

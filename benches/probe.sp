@@ -2,6 +2,7 @@ BAOS probe: test-mode DC transfer through the sinc2 word
 
 .include ../cells/frontend.sp
 .include rig.sp
+.include pins.sp
 
 * hand-run defaults; the corner and the row set their own
 .param vdd=1.8 vddd=1.8 xin=0.6

@@ -1,9 +1,9 @@
 * ============================================================================
-* rig.sp: references, bias, clock and loads around the front end
+* rig.sp: references, bias currents and the back-end load
 * ============================================================================
 
-* Each deck that includes this file gives the supplies vdda and vddd, the
-* inputs, RST_N, TEST_EN and CSEL, and instantiates xdut.
+* Each deck that includes this file gives the supplies vdda and vddd and
+* the inputs.
 
 * ----------------------------------------------------------------------------
 * References and common mode
@@ -27,13 +27,6 @@ ibias1 vdda ibias1 10u
 ribias1 vdda ibias1 100meg
 ibias2 vdda ibias2 10u
 ribias2 vdda ibias2 100meg
-
-* ----------------------------------------------------------------------------
-* Clock, 10 MHz, high is phase 1
-* ----------------------------------------------------------------------------
-
-vclk clks 0 pulse(0 {vddd} 0 0.2n 0.2n 49.8n 100n)
-rclk clks clk 100
 
 * ----------------------------------------------------------------------------
 * Loads
@@ -62,13 +55,3 @@ xswn bn VDDD VCM VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58
 .ends backend_load
 
 xload 0 vddd resp resn vcm backend_load
-
-* digital outputs into the core's gates
-cd1h d1h 0 10f
-cd1l d1l 0 10f
-cd2h d2h 0 10f
-cd2l d2l 0 10f
-cd3h d3h 0 10f
-cd3l d3l 0 10f
-cbit bit 0 10f
-ctest test_on 0 10f

@@ -12,7 +12,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure.loopgain import phase_margin  # noqa: E402
 from measure.waves import read_table  # noqa: E402
 
-CONFIGURATIONS = {"a": "stage1_mdac", "b": "stage1_integrator", "c": "stage2_mdac", "d": "stage2_integrator"}
+CONFIGURATIONS = {
+    "a": "stage1_mdac", "b": "stage1_integrator", "c": "stage2_mdac", "d": "stage2_integrator",
+    "e1": "cmfb_stage1_amplify", "e2": "cmfb_stage2_amplify", "e3": "cmfb_sampling",
+}
 
 
 def main():
@@ -29,6 +32,7 @@ def main():
     print(f"pm_mdac_deg = {margins['a']:.2f}")
     print(f"pm_integrator_deg = {margins['b']:.2f}")
     print(f"pm_stage2_deg = {min(margins['c'], margins['d']):.2f}")
+    print(f"pm_cmfb_deg = {min(margins['e1'], margins['e2'], margins['e3']):.2f}")
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@ BAOS stability: OTA loop gains in the MDAC and integrator configurations
 
 .include ../cells/frontend.sp
 .include rig.sp
+.include pins.sp
 
 * hand-run defaults; the corner sets its own
 .param vdd=1.8 vddd=1.8
@@ -41,6 +42,7 @@ xtr vdda vddd 0 vinp vinn vcm refp refn ibias1 ibias2 clk rst_n lo
 
 * DC-only holds: 1 GH is a short for the operating point and open above 1 Hz
 vhcmca1 hcmca1 0 {vdd/2}
+vhcmcs1 hcmcs1 0 {vdd/2}
 vhcmca2 hcmca2 0 {vdd/2}
 vhcmcs2 hcmcs2 0 {vdd/2}
 vhgate1 hgate1 0 {vdd}
@@ -202,6 +204,31 @@ xhd8 xdr.xota.cmc hcmca2 hold
 xhd10 xd.xsw.xcfop.gate hgate2 hold
 xhd11 xd.xsw.xcfon.gate hgate2 hold
 
+* ---- E: common-mode loops, broken at cmc between the CMFB and the core
+* A dummy core loads the return node with the core's own cmc input. The
+* outputs carry the amplify load of stage 1 (2.14 pF) or stage 2 (1.5 pF),
+* or the sampling-phase load (0.1 pF) with the refresh capacitors shared.
+vinjcm injcm 0 dc 0 ac 1
+
+.subckt cm_loop vdda vss vcm hold injcm cms cma csel1 csel0 ret
++ params: cload=1p
+xcore vdda vss vi vi op on vi ib csel1 csel0 cin vb ota_core
+bin cin 0 v = v(hold) + v(injcm)
+xcmfb vss op on vcm cms cma ret vb ota_cmfb
+xdummy vdda vss vd vd dp dn vd ibd csel1 csel0 ret vbd ota_core
+lret ret hold 1g
+ib vdda ib 10u
+ibd vdda ibd 10u
+cop op 0 {cload}
+con on 0 {cload}
+cdp dp 0 {cload}
+cdn dn 0 {cload}
+.ends cm_loop
+
+xe1 vdda 0 vcm hcmca1 injcm lo hi csp1 csp0 e1r cm_loop cload=2.14p
+xe2 vdda 0 vcm hcmca2 injcm lo hi csp1 csp0 e2r cm_loop cload=1.5p
+xe3 vdda 0 vcm hcmcs1 injcm hi lo csp1 csp0 e3r cm_loop cload=0.1p
+
 * bias currents of the loop-gain instances
 iiba vdda iba 10u
 iibar vdda ibar 10u
@@ -229,6 +256,7 @@ run
 meas tran cmca1 find v(xtr.xs1.xota.cmc) at=1499.5n
 meas tran cmca2 find v(xtr.xs2.xota.cmc) at=1449.5n
 meas tran cmcs2 find v(xtr.xs2.xota.cmc) at=1499.5n
+meas tran cmcs1 find v(xtr.xs1.xota.cmc) at=1449.5n
 meas tran gate1 find v(xtr.xs1.xsw.xcfop.gate) at=1499.5n
 meas tran gate2 find v(xtr.xs2.xsw.xcfop.gate) at=1449.5n
 meas tran gatein find v(xtr.xs2.xsw.xinap.gate) at=1499.5n
@@ -240,6 +268,7 @@ meas tran cm2n find v(resn) at=1449.5n
 alter vhcmca1 dc = cmca1
 alter vhcmca2 dc = cmca2
 alter vhcmcs2 dc = cmcs2
+alter vhcmcs1 dc = cmcs1
 alter vhgate1 dc = gate1
 alter vhgate2 dc = gate2
 alter vhgin dc = gatein
@@ -266,6 +295,9 @@ let ta = -(v(xa.ftp) - v(xa.ftn))
 let tb = -(v(xb.ftp) - v(xb.ftn))
 let tc = -(v(xc.ftp) - v(xc.ftn))
 let td = -(v(xd.ftp) - v(xd.ftn))
+let te1 = -v(e1r)
+let te2 = -v(e2r)
+let te3 = -v(e3r)
 let ta_re = real(ta)
 let ta_im = imag(ta)
 let tb_re = real(tb)
@@ -274,7 +306,14 @@ let tc_re = real(tc)
 let tc_im = imag(tc)
 let td_re = real(td)
 let td_im = imag(td)
+let te1_re = real(te1)
+let te1_im = imag(te1)
+let te2_re = real(te2)
+let te2_im = imag(te2)
+let te3_re = real(te3)
+let te3_im = imag(te3)
 wrdata loopgain.txt ta_re ta_im tb_re tb_im tc_re tc_im td_re td_im
++ te1_re te1_im te2_re te2_im te3_re te3_im
 .endc
 
 .end

@@ -2,6 +2,7 @@ BAOS startup: front end from 0 V supplies to a settled residue
 
 .include ../cells/frontend.sp
 .include rig.sp
+.include pins.sp
 
 * hand-run defaults; the corner sets its own
 .param vdd=1.8 vddd=1.8

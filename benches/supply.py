@@ -14,7 +14,7 @@ from measure.timing import largest_shift  # noqa: E402
 from measure.waves import read_table, sample  # noqa: E402
 
 PERIOD = 100e-9
-POSITIONS = (1, 13, 25, 37, 49)
+POSITIONS = (2, 13, 25, 37, 47.5)
 QUIET = np.arange(8, 12)
 
 
@@ -23,13 +23,13 @@ def main():
     wave = read_table(folder / "supply.txt", ["time", "r1"])
 
     def residue(cycles):
-        return sample(wave["time"], wave["r1"], cycles * PERIOD + 99.5e-9)
+        return sample(wave["time"], wave["r1"], cycles * PERIOD + 98.8e-9)
 
     quiet = residue(QUIET)
     shifts = []
     for block, position in enumerate(POSITIONS):
         shifts.append(largest_shift(quiet, residue(12 + 4 * block + np.arange(4))))
-        print(f"shift_{position}ns_mv = {shifts[-1] * 1e3:.5f}")
+        print(f"shift_{block}_mv = {shifts[-1] * 1e3:.5f}")
     print(f"residue_shift_mv = {max(shifts) * 1e3:.5f}")
 
 

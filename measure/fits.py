@@ -26,9 +26,10 @@ def residue_error_pct(vin, vres, d, vref):
 
 
 def redundancy_misses(vin, d, vref):
-    """Levels whose decision leaves the residue outside +-Vref."""
+    """Levels inside full scale whose decision leaves the residue outside +-Vref."""
     vin, d = np.asarray(vin), np.asarray(d)
-    return int(np.sum(np.abs(2 * vin - d * vref) > vref))
+    inside = np.abs(vin) <= vref
+    return int(np.sum(inside & (np.abs(2 * vin - d * vref) > vref)))
 
 
 def chain_error_pct(vin, d1, d2, r2, vref):

@@ -48,6 +48,9 @@ def test_wrong_sign_of_reference_is_large():
 
 def test_redundancy_misses_counts_wrong_decisions():
     assert redundancy_misses(np.array([0.7, 0.0]), np.array([-1, 0]), VREF) == 1
+    assert redundancy_misses(np.array([0.0, 0.7]), np.array([0, -1]), VREF) == 1
+    # beyond full scale no decision keeps the residue inside, so it is not counted
+    assert redundancy_misses(np.array([0.8125]), np.array([1]), VREF) == 0
 
 
 def test_chain_of_ideal_stages():

@@ -1,28 +1,6 @@
 * ============================================================================
-* levels.sp: front end in pipeline mode over 33 DC levels
+* level_input.sp: 33 DC input levels, one a cycle
 * ============================================================================
-
-.include ../cells/frontend.sp
-.include rig.sp
-
-* hand-run defaults; the corner sets its own
-.param vdd=1.8 vddd=1.8
-.param cselp1=0 cselp0=1
-
-* ----------------------------------------------------------------------------
-* Supplies, ramped from 0 V
-* ----------------------------------------------------------------------------
-
-vdda vddas 0 pwl(0 0 50n {vdd})
-rvdda vddas vdda 0.5
-cvdda vdda 0 2n
-vddd vddds 0 pwl(0 0 50n {vddd})
-rvddd vddds vddd 0.5
-cvddd vddd 0 2n
-
-* ----------------------------------------------------------------------------
-* Input levels
-* ----------------------------------------------------------------------------
 
 * Level k (0 to 32) is (k - 15.75) x 50 mV differential, a quarter step off
 * each threshold. It is sampled in phase 1 of cycle 6 + k and changes 5 ns
@@ -55,35 +33,3 @@ vinn inns 0 pwl(
 + )
 rinp inps vinp 100
 rinn inns vinn 100
-
-vrst rsts 0 pwl(0 0 150n 0 150.2n {vddd})
-rrst rsts rst_n 100
-vten test_en 0 0
-vcs1 csel1 0 {cselp1*vddd}
-vcs0 csel0 0 {cselp0*vddd}
-
-xdut vdda vddd 0 vinp vinn vcm refp refn ibias1 ibias2 clk rst_n test_en
-+ csel1 csel0 resp resn d1h d1l d2h d2l d3h d3l bit test_on frontend
-
-* ----------------------------------------------------------------------------
-* Run
-* ----------------------------------------------------------------------------
-
-.tran 0.1n 4u 0 10n
-
-.control
-save v(vinp) v(vinn) v(refp) v(refn) v(xdut.r1p) v(xdut.r1n) v(resp) v(resn)
-+ v(d1h) v(d1l) v(d2h) v(d2l)
-run
-set wr_singlescale
-set wr_vecnames
-let vin = v(vinp) - v(vinn)
-let vref = v(refp) - v(refn)
-let r1 = v(xdut.r1p) - v(xdut.r1n)
-let r2 = v(resp) - v(resn)
-let d1h = v(d1h)
-let d1l = v(d1l)
-let d2h = v(d2h)
-let d2l = v(d2l)
-wrdata levels.txt vin vref r1 r2 d1h d1l d2h d2l
-.endc
