@@ -13,9 +13,9 @@
 * Stage 1
 * ----------------------------------------------------------------------------
 
-xs1 VDDA VDDD VSS VINP VINN r1p r1n REFP REFN VCM IBIAS1 CSEL1 CSEL0 cms1 cma1
-+ top1 osh1 cft1 cfi1 cfo1 ina1 inb1 inc1 ind1 dpa1 dpb1 dpc1 dpd1
-+ dna1 dnb1 dnc1 dnd1 mdac
+xs1 VDDA VDDD VSS VINP VINN r1p r1n REFP REFN VCM IBIAS1 CSEL1 CSEL0 ina1 cma1
++ top1 top1 cft1 cfi1 cfo1 ina1 inb1 inb1 inb1 dpa1 dpb1 dpc1 dpc1
++ dna1 dnb1 dnc1 dnc1 mdac
 
 xc1h VDDD VSS VINP VINN REFP REFN VCM trk1 ck1 VDDD VSS D1H d1hn comparator
 xc1l VDDD VSS VINP VINN REFP REFN VCM trk1 ck1 VSS VSS D1L d1ln comparator
@@ -24,9 +24,9 @@ xc1l VDDD VSS VINP VINN REFP REFN VCM trk1 ck1 VSS VSS D1L d1ln comparator
 * Stage 2
 * ----------------------------------------------------------------------------
 
-xs2 VDDA VDDD VSS r1p r1n RESP RESN REFP REFN VCM IBIAS2 CSEL1 CSEL0 cms2 cma2
-+ top2 osh2 cft2 cfi2 cfo2 ina2 inb2 inc2 ind2 dpa2 dpb2 dpc2 dpd2
-+ dna2 dnb2 dnc2 dnd2 mdac
+xs2 VDDA VDDD VSS r1p r1n RESP RESN REFP REFN VCM IBIAS2 CSEL1 CSEL0 in2 cma2
++ top2 top2 cft2 cfi2 cfo2 in2 in2 in2 in2 dpa2 dpa2 dpc2 dpd2
++ dna2 dna2 dnc2 dnd2 mdac
 
 xc2h VDDD VSS r1p r1n REFP REFN VCM trk2 ck2 VDDD VSS D2H d2hn comparator
 xc2l VDDD VSS r1p r1n REFP REFN VCM trk2 ck2 VSS VSS D2L d2ln comparator
@@ -43,11 +43,12 @@ xc3l VDDD VSS RESP RESN REFP REFN VCM trk3 ck3 VSS VSS D3L d3ln comparator
 * Clocks and control
 * ----------------------------------------------------------------------------
 
+* Controls that are one signal in both modes share one output: OSH is TOP,
+* CMS is the input-switch phase, and units that always switch together share
+* their control.
 xclk VDDD VSS CLK RST_N TEST_EN D1H D1L D2H D2L D3H
-+ top1 osh1 cft1 cfi1 cfo1 ina1 inb1 inc1 ind1 dpa1 dpb1 dpc1 dpd1
-+ dna1 dnb1 dnc1 dnd1 cms1 cma1
-+ top2 osh2 cft2 cfi2 cfo2 ina2 inb2 inc2 ind2 dpa2 dpb2 dpc2 dpd2
-+ dna2 dnb2 dnc2 dnd2 cms2 cma2
++ top1 cft1 cfi1 cfo1 ina1 inb1 dpa1 dpb1 dpc1 dna1 dnb1 dnc1 cma1
++ top2 cft2 cfi2 cfo2 in2 dpa2 dpc2 dpd2 dna2 dnc2 dnd2 cma2
 + trk1 ck1 trk2 ck2 trk3 ck3 thz3 BIT TEST_ON clkgen
 
 * ----------------------------------------------------------------------------

@@ -45,59 +45,49 @@ rq3  q3_src  Q3  1k
 * ----------------------------------------------------------------------------
 
 xclk VDDD VSS CLK RST_N TEST_EN D1H D1L D2H D2L Q3
-+ TOP1 OSH1 CFT1 CFI1 CFO1 INA1 INB1 INC1 IND1 DPA1 DPB1 DPC1 DPD1 DNA1 DNB1 DNC1 DND1 CMS1 CMA1
-+ TOP2 OSH2 CFT2 CFI2 CFO2 INA2 INB2 INC2 IND2 DPA2 DPB2 DPC2 DPD2 DNA2 DNB2 DNC2 DND2 CMS2 CMA2
++ TOP1 CFT1 CFI1 CFO1 INA1 INB1 DPA1 DPB1 DPC1 DNA1 DNB1 DNC1 CMA1
++ TOP2 CFT2 CFI2 CFO2 IN2 DPA2 DPC2 DPD2 DNA2 DNC2 DND2 CMA2
 + TRK1 CK1 TRK2 CK2 TRK3 CK3 THZ3 BIT TEST_ON
 + clkgen
 
-* switch-cell inverter and wire on every output
-cltop1    TOP1    VSS 40f
-closh1    OSH1    VSS 40f
-clcft1    CFT1    VSS 40f
-clcfi1    CFI1    VSS 40f
-clcfo1    CFO1    VSS 40f
-clina1    INA1    VSS 40f
-clinb1    INB1    VSS 40f
-clinc1    INC1    VSS 40f
-clind1    IND1    VSS 40f
-cldpa1    DPA1    VSS 40f
-cldpb1    DPB1    VSS 40f
-cldpc1    DPC1    VSS 40f
-cldpd1    DPD1    VSS 40f
-cldna1    DNA1    VSS 40f
-cldnb1    DNB1    VSS 40f
-cldnc1    DNC1    VSS 40f
-cldnd1    DND1    VSS 40f
-clcms1    CMS1    VSS 40f
-clcma1    CMA1    VSS 40f
-cltop2    TOP2    VSS 40f
-closh2    OSH2    VSS 40f
-clcft2    CFT2    VSS 40f
-clcfi2    CFI2    VSS 40f
-clcfo2    CFO2    VSS 40f
-clina2    INA2    VSS 40f
-clinb2    INB2    VSS 40f
-clinc2    INC2    VSS 40f
-clind2    IND2    VSS 40f
-cldpa2    DPA2    VSS 40f
-cldpb2    DPB2    VSS 40f
-cldpc2    DPC2    VSS 40f
-cldpd2    DPD2    VSS 40f
-cldna2    DNA2    VSS 40f
-cldnb2    DNB2    VSS 40f
-cldnc2    DNC2    VSS 40f
-cldnd2    DND2    VSS 40f
-clcms2    CMS2    VSS 40f
-clcma2    CMA2    VSS 40f
-cltrk1    TRK1    VSS 40f
-clck1     CK1     VSS 40f
-cltrk2    TRK2    VSS 40f
-clck2     CK2     VSS 40f
-cltrk3    TRK3    VSS 40f
-clck3     CK3     VSS 40f
-clthz3    THZ3    VSS 40f
-clbit     BIT     VSS 40f
-clteston  TEST_ON VSS 40f
+* Gate charge of each load from a 0 to VDDD step at typical, plus 20 fF of
+* wire: bootstrapped switch 4.9 fF, TOP or CFT device 4.2 fF, OSH 1.9 fF,
+* DAC control 4.4 fF, CMFB switch 0.4 fF, comparator TRK 3.3 fF, CK 1.5 fF
+* and THZ 6.1 fF.
+cltop1    TOP1    VSS 30f
+clcft1    CFT1    VSS 28f
+clcfi1    CFI1    VSS 30f
+clcfo1    CFO1    VSS 30f
+clina1    INA1    VSS 31f
+clinb1    INB1    VSS 49f
+cldpa1    DPA1    VSS 24f
+cldpb1    DPB1    VSS 24f
+cldpc1    DPC1    VSS 29f
+cldna1    DNA1    VSS 24f
+cldnb1    DNB1    VSS 24f
+cldnc1    DNC1    VSS 29f
+clcma1    CMA1    VSS 22f
+cltop2    TOP2    VSS 30f
+clcft2    CFT2    VSS 28f
+clcfi2    CFI2    VSS 30f
+clcfo2    CFO2    VSS 30f
+clin2     IN2     VSS 61f
+cldpa2    DPA2    VSS 29f
+cldpc2    DPC2    VSS 24f
+cldpd2    DPD2    VSS 24f
+cldna2    DNA2    VSS 29f
+cldnc2    DNC2    VSS 24f
+cldnd2    DND2    VSS 24f
+clcma2    CMA2    VSS 22f
+cltrk1    TRK1    VSS 27f
+clck1     CK1     VSS 23f
+cltrk2    TRK2    VSS 27f
+clck2     CK2     VSS 23f
+cltrk3    TRK3    VSS 27f
+clck3     CK3     VSS 23f
+clthz3    THZ3    VSS 26f
+clbit     BIT     VSS 22f
+clteston  TEST_ON VSS 22f
 
 * ----------------------------------------------------------------------------
 * Run and timing
@@ -105,10 +95,10 @@ clteston  TEST_ON VSS 40f
 
 .control
 set num_threads=1
-save v(top1) v(osh1) v(cft1) v(cfi1) v(cfo1) v(ina1) v(inb1) v(inc1) v(ind1) v(dpa1) v(dpb1) v(dpc1) v(dpd1) v(dna1) v(dnb1) v(dnc1) v(dnd1) v(cms1) v(cma1)
-save v(top2) v(osh2) v(cft2) v(cfi2) v(cfo2) v(ina2) v(inb2) v(inc2) v(ind2) v(dpa2) v(dpb2) v(dpc2) v(dpd2) v(dna2) v(dnb2) v(dnc2) v(dnd2) v(cms2) v(cma2)
+save v(top1) v(cft1) v(cfi1) v(cfo1) v(ina1) v(inb1) v(dpa1) v(dpb1) v(dpc1) v(dna1) v(dnb1) v(dnc1) v(cma1)
+save v(top2) v(cft2) v(cfi2) v(cfo2) v(in2) v(dpa2) v(dpc2) v(dpd2) v(dna2) v(dnc2) v(dnd2) v(cma2)
 save v(trk1) v(ck1) v(trk2) v(ck2) v(trk3) v(ck3) v(thz3) v(bit) v(test_on)
-save v(xclk.clr) v(xclk.yq) v(vddd) i(vddd)
+save v(xclk.clr) v(xclk.y) v(vddd) i(vddd)
 tran 0.2n 1000n
 
 meas tran vsup find v(vddd) at=10n
@@ -123,18 +113,18 @@ foreach s ina1 cfo2 cma2 dpa2
   let last = last + (tx - last)*(tx gt last)
 end
 let first = 1
-foreach s top2 osh2 trk2
+foreach s top2 trk2
   meas tran tx when v($s)=$&vlo rise=1 td=690n
   let first = first + (tx - first)*(tx lt first)
 end
 let gap12_pipe = first - last
 let last = 0
-foreach s ina2 cfo1 cma1 dna1
+foreach s in2 cfo1 cma1 dna1
   meas tran tx when v($s)=$&vlo fall=1 td=740n
   let last = last + (tx - last)*(tx gt last)
 end
 let first = 1
-foreach s top1 osh1 trk1 trk3
+foreach s top1 trk1 trk3
   meas tran tx when v($s)=$&vlo rise=1 td=740n
   let first = first + (tx - first)*(tx lt first)
 end
@@ -147,18 +137,18 @@ foreach s ina1 cfo2 cft2 dpc2
   let last = last + (tx - last)*(tx gt last)
 end
 let first = 1
-foreach s top2 trk2 cft1
+foreach s top2 cft1
   meas tran tx when v($s)=$&vlo rise=1 td=390n
   let first = first + (tx - first)*(tx lt first)
 end
 let gap12_test = first - last
 let last = 0
-foreach s ina2 cfo1 cft1 dpa1
+foreach s in2 cfo1 cft1 dpa1
   meas tran tx when v($s)=$&vlo fall=1 td=440n
   let last = last + (tx - last)*(tx gt last)
 end
 let first = 1
-foreach s top1 trk1 trk3 cft2
+foreach s top1 trk3 cft2
   meas tran tx when v($s)=$&vlo rise=1 td=440n
   let first = first + (tx - first)*(tx lt first)
 end
@@ -190,28 +180,35 @@ let end2_mid_dac    = a2f - c2f
 let rise2_early_mid = c2r - e2r
 let rise2_mid_main  = m2r - c2r
 
-* comparator clocks, CK low at 10 % before TRK leaves 10 %
-meas tran ckf when v(ck1)=$&vlo fall=1 td=440n
-meas tran tkr when v(trk1)=$&vlo rise=1 td=440n
-meas tran tkf when v(trk1)=$&vlo fall=1 td=490n
-meas tran ckr when v(ck1)=$&vlo rise=1 td=490n
+* comparator clocks, CK low at 10 % before TRK leaves 10 %, pipeline cycle
+* at 650 ns for stages 1 and 2 and test cycle at 450 ns for stage 3
+meas tran ckf when v(ck1)=$&vlo fall=1 td=740n
+meas tran tkr when v(trk1)=$&vlo rise=1 td=740n
+meas tran tkf when v(trk1)=$&vlo fall=1 td=790n
+meas tran ckr when v(ck1)=$&vlo rise=1 td=790n
 let ck1_fall_to_trk = tkr - ckf
 let trk1_fall_to_ck = ckr - tkf
-meas tran ckf when v(ck2)=$&vlo fall=1 td=490n
-meas tran tkr when v(trk2)=$&vlo rise=1 td=490n
-meas tran tkf when v(trk2)=$&vlo fall=1 td=540n
-meas tran ckr when v(ck2)=$&vlo rise=1 td=540n
+meas tran ckf when v(ck2)=$&vlo fall=1 td=690n
+meas tran tkr when v(trk2)=$&vlo rise=1 td=690n
+meas tran tkf when v(trk2)=$&vlo fall=1 td=740n
+meas tran ckr when v(ck2)=$&vlo rise=1 td=740n
 let ck2_fall_to_trk = tkr - ckf
 let trk2_fall_to_ck = ckr - tkf
+meas tran ckf when v(ck3)=$&vlo fall=1 td=440n
+meas tran tkr when v(trk3)=$&vlo rise=1 td=440n
+meas tran tkf when v(trk3)=$&vlo fall=1 td=490n
+meas tran ckr when v(ck3)=$&vlo rise=1 td=490n
+let ck3_fall_to_trk = tkr - ckf
+let trk3_fall_to_ck = ckr - tkf
 
 * y register against the phase-2 switches and P1D, y rising at 550 ns
 let last = 0
-foreach s ina2 cfo1 cft1 dna1 cma1
+foreach s in2 cfo1 cft1 dna1 cma1
   meas tran tx when v($s)=$&vlo fall=1 td=540n
   let last = last + (tx - last)*(tx gt last)
 end
 meas tran ty when v(bit)=$&vmid rise=1 td=540n
-meas tran tyq when v(xclk.yq)=$&vmid rise=1 td=540n
+meas tran tyq when v(xclk.y)=$&vmid rise=1 td=540n
 meas tran tdc when v(dpc2)=$&vmid rise=1 td=540n
 meas tran tda when v(dpa2)=$&vmid rise=1 td=540n
 let y_after_ph2      = ty - last
@@ -221,16 +218,43 @@ let dpa2_after_y_r   = tda - tyq
 
 * the same with y falling at 450 ns
 meas tran ty when v(bit)=$&vmid fall=1 td=440n
-meas tran tyq when v(xclk.yq)=$&vmid fall=1 td=440n
+meas tran tyq when v(xclk.y)=$&vmid fall=1 td=440n
 meas tran tdc when v(dpc2)=$&vmid rise=1 td=440n
 let p1d_after_bit_f  = tdc - ty
 let p1d_after_y_f    = tdc - tyq
 
-* output edges, 10 to 90 %, pipeline cycle at 650 ns
+* Output edges, 10 to 90 %, each from a cycle in which the output toggles.
+* A failed measure leaves 1 s behind, which shows up in edge_max.
 let edge_max = 0
-foreach s top1 cfo1 ina1 dpa1 dna1 ck1 trk2 cfo2 dpa2 cma2
+foreach s top1 cfi1 cfo1 ina1 inb1 dna1 dnb1 dnc1 cma1 top2 cfi2 cfo2 in2 dpa2 dpc2 dpd2 cma2 trk1 ck1 trk2 ck2 trk3 ck3 thz3 test_on
+  let tr = 1
+  let tf = 1
   meas tran tr trig v($s) val=$&vlo rise=1 td=640n targ v($s) val=$&vhi rise=1 td=640n
   meas tran tf trig v($s) val=$&vhi fall=1 td=640n targ v($s) val=$&vlo fall=1 td=640n
+  let edge_max = edge_max + (tr - edge_max)*(tr gt edge_max)
+  let edge_max = edge_max + (tf - edge_max)*(tf gt edge_max)
+end
+foreach s cft1 cft2 bit
+  let tr = 1
+  let tf = 1
+  meas tran tr trig v($s) val=$&vlo rise=1 td=440n targ v($s) val=$&vhi rise=1 td=440n
+  meas tran tf trig v($s) val=$&vhi fall=1 td=440n targ v($s) val=$&vlo fall=1 td=440n
+  let edge_max = edge_max + (tr - edge_max)*(tr gt edge_max)
+  let edge_max = edge_max + (tf - edge_max)*(tf gt edge_max)
+end
+foreach s dna2 dnc2 dnd2
+  let tr = 1
+  let tf = 1
+  meas tran tr trig v($s) val=$&vlo rise=1 td=740n targ v($s) val=$&vhi rise=1 td=740n
+  meas tran tf trig v($s) val=$&vhi fall=1 td=740n targ v($s) val=$&vlo fall=1 td=740n
+  let edge_max = edge_max + (tr - edge_max)*(tr gt edge_max)
+  let edge_max = edge_max + (tf - edge_max)*(tf gt edge_max)
+end
+foreach s dpa1 dpb1 dpc1
+  let tr = 1
+  let tf = 1
+  meas tran tr trig v($s) val=$&vlo rise=1 td=790n targ v($s) val=$&vhi rise=1 td=790n
+  meas tran tf trig v($s) val=$&vhi fall=1 td=790n targ v($s) val=$&vlo fall=1 td=790n
   let edge_max = edge_max + (tr - edge_max)*(tr gt edge_max)
   let edge_max = edge_max + (tf - edge_max)*(tf gt edge_max)
 end
@@ -263,6 +287,7 @@ print rise1_early_mid*1e9 rise1_mid_main*1e9
 print end2_early_mid*1e9 end2_mid_main*1e9 end2_mid_dac*1e9
 print rise2_early_mid*1e9 rise2_mid_main*1e9
 print ck1_fall_to_trk*1e9 trk1_fall_to_ck*1e9 ck2_fall_to_trk*1e9 trk2_fall_to_ck*1e9
+print ck3_fall_to_trk*1e9 trk3_fall_to_ck*1e9
 print y_after_ph2*1e9 p1d_after_bit_r*1e9 p1d_after_y_r*1e9 dpa2_after_y_r*1e9
 print p1d_after_bit_f*1e9 p1d_after_y_f*1e9
 print edge_max*1e9
@@ -290,12 +315,8 @@ let e_dpb1 = (1 - mode)*d1l
 let e_dnb1 = (1 - mode)*(1 - d1l)
 let e_dpc1 = (1 - mode)*d1h
 let e_dnc1 = (1 - mode)*(1 - d1h)
-let e_dpd1 = e_dpc1
-let e_dnd1 = e_dnc1
 let e_dpa2 = mode*yk + (1 - mode)*d2l
-let e_dpb2 = e_dpa2
 let e_dna2 = 1 - e_dpa2
-let e_dnb2 = e_dna2
 let e_dpc2 = mode + (1 - mode)*d2h
 let e_dnc2 = (1 - mode)*(1 - d2h)
 let e_dpd2 = (1 - mode)*d2h
@@ -319,7 +340,7 @@ echo "clkgen level checks, error counts"
 * Every DAC control must rise through 10 % once per enabled phase and never
 * else. Counted on the raw points up to 935 ns, before the second reset.
 let glitch_errors = 0
-foreach s dpa1 dna1 dpb1 dnb1 dpc1 dnc1 dpd1 dnd1 dpa2 dna2 dpb2 dnb2 dpc2 dnc2 dpd2 dnd2
+foreach s dpa1 dna1 dpb1 dnb1 dpc1 dnc1 dpa2 dna2 dpc2 dnc2 dpd2 dnd2
   let ex = e_$s
   let hi = v($s) gt vlo
   let nh = length(hi)
@@ -327,7 +348,22 @@ foreach s dpa1 dna1 dpb1 dnb1 dpc1 dnc1 dpd1 dnd1 dpa2 dna2 dpb2 dnb2 dpc2 dnc2 
   let glitch_errors = glitch_errors + abs(mean(up)*(nh - 1) - mean(ex[0,8])*9)
 end
 let glitch_errors = floor(glitch_errors + 0.5)
-print glitch_errors
+
+* Stage-1 and stage-2 comparator clocks pulse once in every pipeline cycle
+* and never in test mode, the stage-3 clocks once in every cycle.
+let comparator_errors = 0
+let pulses = 9 - mean(mode[0,8])*9
+foreach s trk1 ck1 trk2 ck2 trk3 ck3
+  if $s eq trk3
+    let pulses = 9
+  end
+  let hi = v($s) gt vlo
+  let nh = length(hi)
+  let up = (hi[1,nh-1] gt hi[0,nh-2])*(time[1,nh-1] gt 1e-9)*(time[1,nh-1] lt 935e-9)
+  let comparator_errors = comparator_errors + abs(mean(up)*(nh - 1) - pulses)
+end
+let comparator_errors = floor(comparator_errors + 0.5)
+print glitch_errors comparator_errors
 
 linearize
 let step = 0.2n
@@ -338,7 +374,7 @@ let vhi  = 0.9*vsup
 
 * DAC decode in the middle of the phase that enables it
 let decode_errors = 0
-foreach s dpa1 dna1 dpb1 dnb1 dpc1 dnc1 dpd1 dnd1
+foreach s dpa1 dna1 dpb1 dnb1 dpc1 dnc1
   let ex = e_$s
   let k = 0
   while k < 9
@@ -347,7 +383,7 @@ foreach s dpa1 dna1 dpb1 dnb1 dpc1 dnc1 dpd1 dnd1
     let k = k + 1
   end
 end
-foreach s dpa2 dna2 dpb2 dnb2 dpc2 dnc2 dpd2 dnd2
+foreach s dpa2 dna2 dpc2 dnc2 dpd2 dnd2
   let ex = e_$s
   let k = 0
   while k < 10
@@ -389,7 +425,7 @@ end
 let mid_levels = 0
 foreach t 1e-9 75e-9 100e-9 985e-9
   let n = floor($t/step + 0.5)
-  foreach s top1 osh1 cft1 cfi1 cfo1 ina1 inb1 inc1 ind1 dpa1 dpb1 dpc1 dpd1 dna1 dnb1 dnc1 dnd1 cms1 cma1 top2 osh2 cft2 cfi2 cfo2 ina2 inb2 inc2 ind2 dpa2 dpb2 dpc2 dpd2 dna2 dnb2 dnc2 dnd2 cms2 cma2 trk1 ck1 trk2 ck2 trk3 ck3 thz3 bit test_on
+  foreach s top1 cft1 cfi1 cfo1 ina1 inb1 dpa1 dpb1 dpc1 dna1 dnb1 dnc1 cma1 top2 cft2 cfi2 cfo2 in2 dpa2 dpc2 dpd2 dna2 dnc2 dnd2 cma2 trk1 ck1 trk2 ck2 trk3 ck3 thz3 bit test_on
     let mid_levels = mid_levels + (v($s)[n] gt vlo)*(v($s)[n] lt vhi)
   end
 end
