@@ -8,60 +8,38 @@
 
 * The capacitor is charged to VDDD while CTRL is low and then stacked on the
 * driven side A, so the switch sees about 0.9 VDDD of gate drive at any input.
-* The gate pull-down runs through a cascode whose midpoint sits at VDDD while
-* the switch is on, so no gate, drain or source pair holds more than VDDD. The
-* main device's gate-to-bulk does reach VDDD + A across an inverted channel.
+* The gate is discharged into the bottom plate rather than to ground, so in
+* steady state no gate, drain or source pair holds more than the capacitor
+* voltage. The main device's gate-to-bulk does reach VDDD + A across an
+* inverted channel.
 
 .subckt bootstrap_switch VDDD VSS CTRL A B
 
-* control logic
-xmcn ctrlb   CTRL  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ delay stage
-xmcp ctrlb   CTRL  VDDD   VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ delay stage
-xmdn ctrld   ctrlb VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ delay stage
-xmdp ctrld   ctrlb VDDD   VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ holds its level against the gate coupling
-
-* The bottom plate is released only once the delayed copy of CTRL is high,
-* so the top plate has charged the gate and the stacking device has taken
-* over. A floating bottom plate would follow the top plate below ground.
-xmr1n release ctrld rstack VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ NAND of CTRL and its delayed copy
-xmr2n rstack  CTRL  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same
-xmr1p release CTRL  VDDD   VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ fast rise at turn-off
-xmr2p release ctrld VDDD   VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same
-
-* The gate discharge is released only once the delayed copy of CTRL is low,
-* so the bottom plate drops first and takes the gate down to about VDDD
-* before the cascode conducts. Otherwise the cascode would see VDDD + A.
-xmo1n drop    CTRL  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ NOR of CTRL and its delayed copy
-xmo2n drop    ctrld VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same
-xmo1p dstack  CTRL  VDDD   VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ series pair
-xmo2p drop    ctrld dstack VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ same
+* The inverter falls slowly on purpose, to keep the bottom plate grounded
+* while the lift device charges the gate. A released bottom plate follows the
+* top plate below ground (to -0.3 V at slow as sized).
+xmin ctrlb  CTRL  VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ slow fall, see above
+xmip ctrlb  CTRL  VDDD   VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ drops the bottom plate at turn-off
 
 * main device
-xmsw B gate A VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ CFO under 1 kohm at slow
+xmsw B      gate  A      VSS  sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ CFO under 1 kohm at slow
 
 * bootstrap capacitor, met3 plate on the driven bottom node
 xcb top bottom sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 150 fF against about 20 fF on the gate
 
 * charge phase
-xmbl bottom release VSS    VSS  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ overpowers the stacking device at turn-off
-xmtc VDDD   gate    top    top  sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ recharges in 50 ns, well on the top plate
+xmbl bottom ctrlb VSS    VSS  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ sinks the gate charging current, slow enough at turn-off to spare the gate
+xmtc VDDD   gate  top    top  sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ recharges in 50 ns, well on the top plate
+xmlr lift   CTRL  VDDD   VDDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ overpowers the hold device at turn-off
 
 * boost phase
-xmtg gate   pull    top    top  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps the gate on the top plate at both edges
-xmbi bottom gate    A      VSS  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ weak, spares A at turn-off
+xmtg gate   lift  top    top  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate up within 1 ns at slow, bounded dip of the bottom plate
+xmbi bottom gate  A      VSS  sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08 $ catches the bottom plate at turn-on, weak at turn-off
+xmls lift   CTRL  bottom VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ starts the boost
+xmlh lift   gate  bottom VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes A above VDDD - Vt, long to lose at turn-off
 
-* gate of the lift device
-* The lift device's gate must return to the top plate once the gate is
-* discharged, or the lift device keeps draining the capacitor into the
-* cascode. A regular PMOS is off there at slow, so this one is LVT.
-xmpu pull   gate    top    top  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ loses to the start-up device
-xmps pull   CTRL    bottom VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ starts the boost
-xmpg pull   gate    bottom VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ passes A above VDDD - Vt
-
-* gate discharge through a cascode
-xmgc gate   VDDD    mid    VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off within 0.5 ns
-xmgh mid    drop    VDDD   VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the cascode off while boosted
-xmgd mid    drop    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same strength as the cascode
+* gate discharge into the bottom plate
+xmgd gate   lift  bottom VSS  sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ off within 0.5 ns at slow
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads

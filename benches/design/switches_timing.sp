@@ -42,7 +42,7 @@ cload b 0 600f
 
 .control
 set num_threads=1
-save v(ctrl) v(a) v(b) v(xdut.gate) v(half) i(vdd)
+save v(vddd) v(ctrl) v(a) v(b) v(xdut.gate) v(xdut.top) v(xdut.bottom) v(xdut.lift) v(half) i(vdd)
 tran 0.01n 300n
 let vgs = v(xdut.gate) - v(a)
 let k = 0
@@ -62,6 +62,15 @@ while k < 3
   echo cycle $&k drive_V $&vdrive ton_ns $&ton toff_ns $&toff gate_max_V $&gmax
   let k = k + 1
 end
+* worst device pairs, found by a sweep over every pair of the cell
+let gate_bottom = v(xdut.gate) - v(xdut.bottom)
+let ctrl_bottom = v(ctrl) - v(xdut.bottom)
+let vdd_lift    = v(vddd) - v(xdut.lift)
+let gate_top    = v(xdut.gate) - v(xdut.top)
+meas tran stress_gate_bottom max gate_bottom from=5n
+meas tran stress_ctrl_bottom max ctrl_bottom from=5n
+meas tran stress_vdd_lift    max vdd_lift    from=5n
+meas tran stress_gate_top    max gate_top    from=5n
 meas tran idd avg i(vdd) from=100n to=300n
 let idd_uA = -1e6 * idd
 echo supply_current_uA_at_10MHz $&idd_uA
