@@ -8,16 +8,7 @@ BAOS chain: front-end transfer over 33 DC levels
 .param vdd=1.8 vddd=1.8
 .param cselp1=0 cselp0=1
 
-* ----------------------------------------------------------------------------
-* Supplies, ramped from 0 V
-* ----------------------------------------------------------------------------
-
-vdda vddas 0 pwl(0 0 50n {vdd})
-rvdda vddas vdda 0.5
-cvdda vdda 0 2n
-vddd vddds 0 pwl(0 0 50n {vddd})
-rvddd vddds vddd 0.5
-cvddd vddd 0 2n
+.include supplies.sp
 
 * ----------------------------------------------------------------------------
 * Input levels

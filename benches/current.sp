@@ -8,16 +8,7 @@ BAOS current: front-end supply current in pipeline mode
 .param vdd=1.8 vddd=1.8
 .param cselp1=0 cselp0=1
 
-* ----------------------------------------------------------------------------
-* Supplies, ramped from 0 V
-* ----------------------------------------------------------------------------
-
-vdda vddas 0 pwl(0 0 50n {vdd})
-rvdda vddas vdda 0.5
-cvdda vdda 0 2n
-vddd vddds 0 pwl(0 0 50n {vddd})
-rvddd vddds vddd 0.5
-cvddd vddd 0 2n
+.include supplies.sp
 
 * ----------------------------------------------------------------------------
 * Input at 30 % of full scale, mode pins
@@ -42,15 +33,17 @@ xdut vdda vddd 0 vinp vinn vcm refp refn ibias1 ibias2 clk rst_n test_en
 
 .tran 0.1n 3u 0 10n
 
-.meas tran idda avg i(vdda) from=1u to=3u
-.meas tran iddd avg i(vddd) from=1u to=3u
-.meas tran idd_ma param='-(idda+iddd)*1e3'
-.meas tran idda_ma param='-idda*1e3'
-.meas tran iddd_ma param='-iddd*1e3'
-
 .control
 save i(vdda) i(vddd)
 run
+meas tran idda avg i(vdda) from=1u to=3u
+meas tran iddd avg i(vddd) from=1u to=3u
+let idd_ma = -(idda + iddd)*1e3
+let idda_ma = -idda*1e3
+let iddd_ma = -iddd*1e3
+echo "idd_ma = $&idd_ma"
+echo "idda_ma = $&idda_ma"
+echo "iddd_ma = $&iddd_ma"
 .endc
 
 .end

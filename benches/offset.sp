@@ -7,12 +7,7 @@ BAOS offset: stage-1 residue at zero input
 * error on a 1 V node, as large as the residue budget.
 .option reltol=1e-4
 
-vdda vddas 0 pwl(0 0 50n {vdd})
-rvdda vddas vdda 0.5
-cvdda vdda 0 2n
-vddd vddds 0 pwl(0 0 50n {vddd})
-rvddd vddds vddd 0.5
-cvddd vddd 0 2n
+.include supplies.sp
 
 * both inputs at VCM, so d = 0 and the residue is twice the offset
 rinp vcm vinp 100

@@ -8,16 +8,7 @@ BAOS probe: test-mode DC transfer through the sinc2 word
 .param vdd=1.8 vddd=1.8 xin=0.6
 .param cselt1=1 cselt0=0
 
-* ----------------------------------------------------------------------------
-* Supplies, ramped from 0 V so that no latch starts at mid-rail
-* ----------------------------------------------------------------------------
-
-vdda vddas 0 pwl(0 0 50n {vdd})
-rvdda vddas vdda 0.5
-cvdda vdda 0 2n
-vddd vddds 0 pwl(0 0 50n {vddd})
-rvddd vddds vddd 0.5
-cvddd vddd 0 2n
+.include supplies.sp
 
 * ----------------------------------------------------------------------------
 * Input x = xin Vref, mode pins

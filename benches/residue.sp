@@ -7,12 +7,7 @@ BAOS residue: stage-1 transfer over 33 DC levels
 * error on a 1 V node, as large as the residue budget.
 .option reltol=1e-4
 
-vdda vddas 0 pwl(0 0 50n {vdd})
-rvdda vddas vdda 0.5
-cvdda vdda 0 2n
-vddd vddds 0 pwl(0 0 50n {vddd})
-rvddd vddds vddd 0.5
-cvddd vddd 0 2n
+.include supplies.sp
 
 .include level_input.sp
 .include pair.sp

@@ -1,44 +1,36 @@
 BAOS stability: OTA loop gains in the MDAC and integrator configurations
 
-.include ../cells/frontend.sp
-.include rig.sp
-.include pins.sp
-
 * hand-run defaults; the corner sets its own
 .param vdd=1.8 vddd=1.8
-.param cselp1=0 cselp0=1 cselt1=1 cselt0=0
+.param cselt1=1 cselt0=0
+
+* Device bypass lets the operating point of the many held instances settle
+* on a false solution, with outputs near ground.
+.option bypass=0
+
+.include supplies.sp
+
+* The loop-gain instances run from their own rails, which are off through
+* the transient (so they cost nothing there) and on for the operating point
+* and the AC sweep, where a source takes its dc value.
+vdda_ac vdda_ac 0 dc {vdd} pwl(0 0)
+vddd_ac vddd_ac 0 dc {vddd} pwl(0 0)
+von son 0 dc {vddd} pwl(0 0)
+voff soff 0 0
+vsp csp1 0 dc {cselp1*vddd} pwl(0 0)
+vsp0 csp0 0 dc {cselp0*vddd} pwl(0 0)
+vst cst1 0 dc {cselt1*vddd} pwl(0 0)
+vst0 cst0 0 dc {cselt0*vddd} pwl(0 0)
 
 * ----------------------------------------------------------------------------
-* Supplies, ramped from 0 V
-* ----------------------------------------------------------------------------
-
-vdda vddas 0 pwl(0 0 50n {vdd})
-rvdda vddas vdda 0.5
-cvdda vdda 0 2n
-vddd vddds 0 pwl(0 0 50n {vddd})
-rvddd vddds vddd 0.5
-cvddd vddd 0 2n
-
-* static control levels
-vhi hi 0 {vddd}
-vlo lo 0 0
-vsp csp1 0 {cselp1*vddd}
-vsp0 csp0 0 {cselp0*vddd}
-vst cst1 0 {cselt1*vddd}
-vst0 cst0 0 {cselt0*vddd}
-
-* ----------------------------------------------------------------------------
-* Operating front end: the voltages that the floating nodes take
+* Operating stage pair: the voltages that the floating nodes take
 * ----------------------------------------------------------------------------
 
 * Pipeline mode at zero input. Its node voltages at the end of each phase
 * set the DC-only holds of the loop-gain instances below.
 rinp vcm vinp 100
 rinn vcm vinn 100
-vrst rsts 0 pwl(0 0 150n 0 150.2n {vddd})
-rrst rsts rst_n 100
-xtr vdda vddd 0 vinp vinn vcm refp refn ibias1 ibias2 clk rst_n lo
-+ csp1 csp0 resp resn d1h d1l d2h d2l d3h d3l bit test_on frontend
+.include pair.sp
 
 * DC-only holds: 1 GH is a short for the operating point and open above 1 Hz
 vhcmca1 hcmca1 0 {vdd/2}
@@ -69,16 +61,24 @@ bn sumn 0 v = v(vcmi) - 0.5*v(inj)
 lh node level 1g
 .ends hold
 
+* The output common mode hangs on cmc with a gain of several hundred, so a
+* fixed cmc puts the outputs near a rail. This DC-only servo moves cmc from
+* its transient value until the output common mode sits at VCM.
+.subckt cmhold node outp outn level vcm
+bservo src 0 v = v(level) + 10*((v(outp) + v(outn))/2 - v(vcm))
+lh node src 1g
+.ends cmhold
+
 * ---- A: stage 1, MDAC configuration (d = 0), pipeline CSEL
 *                                                      TOP OSH CFT CFI CFO INA INB INC IND DPA DPB DPC DPD DNA DNB DNC DND
-xa  vdda vddd 0 vcm vcm aop aon refp refn vcm iba csp1 csp0 lo hi
-+ lo lo lo lo hi lo lo lo lo hi hi lo lo lo lo hi hi mdac
-xar vdda vddd 0 vcm vcm arp arn refp refn vcm ibar csp1 csp0 lo hi
-+ lo lo lo lo lo lo lo lo lo hi hi lo lo lo lo hi hi mdac
-xal vdda vddd 0 aop aon alp aln refp refn vcm ibal csp1 csp0 hi lo
-+ hi hi hi hi lo hi hi hi hi lo lo lo lo lo lo lo lo mdac
-xac1 vddd 0 aop aon refp refn vcm hi lo vddd 0 ac1p ac1n comparator
-xac2 vddd 0 aop aon refp refn vcm hi lo 0 0 ac2p ac2n comparator
+xa  vdda_ac vddd_ac 0 vcm vcm aop aon refp refn vcm iba csp1 csp0 soff son
++ soff soff soff soff son soff soff soff soff son son soff soff soff soff son son mdac
+xar vdda_ac vddd_ac 0 vcm vcm arp arn refp refn vcm ibar csp1 csp0 soff son
++ soff soff soff soff soff soff soff soff soff son son soff soff soff soff son son mdac
+xal vdda_ac vddd_ac 0 aop aon alp aln refp refn vcm ibal csp1 csp0 son soff
++ son son son son soff son son son son soff soff soff soff soff soff soff soff mdac
+xac1 vddd_ac 0 aop aon refp refn vcm son soff vddd_ac 0 ac1p ac1n comparator
+xac2 vddd_ac 0 aop aon refp refn vcm son soff 0 0 ac2p ac2n comparator
 cwaop aop 0 50f
 cwaon aon 0 50f
 xai xa.vcmi xa.sump xa.sumn inj inject
@@ -90,9 +90,9 @@ xha3 xar.ftp hsum hold
 xha4 xar.ftn hsum hold
 xha5 xar.fbp vcm hold
 xha6 xar.fbn vcm hold
-xha7 xa.xota.cmc hcmca1 hold
-xha8 xar.xota.cmc hcmca1 hold
-xha9 xal.xota.cmc hcmcs2 hold
+xha7 xa.xota.cmc aop aon hcmca1 vcm cmhold
+xha8 xar.xota.cmc arp arn hcmca1 vcm cmhold
+xha9 xal.xota.cmc alp aln hcmcs2 vcm cmhold
 xha10 xa.xsw.xcfop.gate hgate1 hold
 xha11 xa.xsw.xcfon.gate hgate1 hold
 xhxalinap xal.xsw.xinap.gate hgin hold
@@ -107,14 +107,14 @@ xhxalcfip xal.xsw.xcfip.gate hgin hold
 xhxalcfin xal.xsw.xcfin.gate hgin hold
 
 * ---- B: stage 1, integrator configuration (y = +1), test CSEL
-xb  vdda vddd 0 vcm vcm bop bon refp refn vcm ibb cst1 cst0 lo hi
-+ lo lo lo lo hi lo lo lo lo hi lo lo lo lo lo lo lo mdac
-xbr vdda vddd 0 vcm vcm brp brn refp refn vcm ibbr cst1 cst0 lo hi
-+ lo lo lo lo lo lo lo lo lo hi lo lo lo lo lo lo lo mdac
-xbl vdda vddd 0 bop bon blp bln refp refn vcm ibbl cst1 cst0 hi lo
-+ hi hi lo lo lo hi hi hi hi lo lo lo lo lo lo lo lo mdac
-xbc1 vddd 0 bop bon refp refn vcm hi lo vddd 0 bc1p bc1n comparator
-xbc2 vddd 0 bop bon refp refn vcm hi lo 0 0 bc2p bc2n comparator
+xb  vdda_ac vddd_ac 0 vcm vcm bop bon refp refn vcm ibb cst1 cst0 soff son
++ soff soff soff soff son soff soff soff soff son soff soff soff soff soff soff soff mdac
+xbr vdda_ac vddd_ac 0 vcm vcm brp brn refp refn vcm ibbr cst1 cst0 soff son
++ soff soff soff soff soff soff soff soff soff son soff soff soff soff soff soff soff mdac
+xbl vdda_ac vddd_ac 0 bop bon blp bln refp refn vcm ibbl cst1 cst0 son soff
++ son son soff soff soff son son son son soff soff soff soff soff soff soff soff mdac
+xbc1 vddd_ac 0 bop bon refp refn vcm son soff vddd_ac 0 bc1p bc1n comparator
+xbc2 vddd_ac 0 bop bon refp refn vcm son soff 0 0 bc2p bc2n comparator
 cwbop bop 0 50f
 cwbon bon 0 50f
 xbi xb.vcmi xb.sump xb.sumn inj inject
@@ -126,9 +126,9 @@ xhb3 xbr.ftp hsum hold
 xhb4 xbr.ftn hsum hold
 xhb5 xbr.fbp vcm hold
 xhb6 xbr.fbn vcm hold
-xhb7 xb.xota.cmc hcmca1 hold
-xhb8 xbr.xota.cmc hcmca1 hold
-xhb9 xbl.xota.cmc hcmcs2 hold
+xhb7 xb.xota.cmc bop bon hcmca1 vcm cmhold
+xhb8 xbr.xota.cmc brp brn hcmca1 vcm cmhold
+xhb9 xbl.xota.cmc blp bln hcmcs2 vcm cmhold
 xhb10 xb.xsw.xcfop.gate hgate1 hold
 xhb11 xb.xsw.xcfon.gate hgate1 hold
 xhb12 xbl.ftp hsum hold
@@ -157,13 +157,13 @@ xhxblincn xbl.xsw.xincn.gate hgin hold
 xhxblindn xbl.xsw.xindn.gate hgin hold
 
 * ---- C: stage 2, MDAC configuration (d = 0), pipeline CSEL
-xc  vdda vddd 0 vcm vcm cop con refp refn vcm ibc csp1 csp0 lo hi
-+ lo lo lo lo hi lo lo lo lo hi hi lo lo lo lo hi hi mdac
-xcr vdda vddd 0 vcm vcm crp crn refp refn vcm ibcr csp1 csp0 lo hi
-+ lo lo lo lo lo lo lo lo lo hi hi lo lo lo lo hi hi mdac
-xcl 0 vddd cop con vcm backend_load
-xcc1 vddd 0 cop con refp refn vcm hi lo vddd 0 cc1p cc1n comparator
-xcc2 vddd 0 cop con refp refn vcm hi lo 0 0 cc2p cc2n comparator
+xc  vdda_ac vddd_ac 0 vcm vcm cop con refp refn vcm ibc csp1 csp0 soff son
++ soff soff soff soff son soff soff soff soff son son soff soff soff soff son son mdac
+xcr vdda_ac vddd_ac 0 vcm vcm crp crn refp refn vcm ibcr csp1 csp0 soff son
++ soff soff soff soff soff soff soff soff soff son son soff soff soff soff son son mdac
+xcl 0 vddd_ac cop con vcm backend_load
+xcc1 vddd_ac 0 cop con refp refn vcm son soff vddd_ac 0 cc1p cc1n comparator
+xcc2 vddd_ac 0 cop con refp refn vcm son soff 0 0 cc2p cc2n comparator
 cwcop cop 0 30f
 cwcon con 0 30f
 xci xc.vcmi xc.sump xc.sumn inj inject
@@ -175,19 +175,19 @@ xhc3 xcr.ftp hsum hold
 xhc4 xcr.ftn hsum hold
 xhc5 xcr.fbp vcm hold
 xhc6 xcr.fbn vcm hold
-xhc7 xc.xota.cmc hcmca2 hold
-xhc8 xcr.xota.cmc hcmca2 hold
+xhc7 xc.xota.cmc cop con hcmca2 vcm cmhold
+xhc8 xcr.xota.cmc crp crn hcmca2 vcm cmhold
 xhc10 xc.xsw.xcfop.gate hgate2 hold
 xhc11 xc.xsw.xcfon.gate hgate2 hold
 
 * ---- D: stage 2, integrator configuration (y = +1), test CSEL
-xd  vdda vddd 0 vcm vcm dop don refp refn vcm ibd cst1 cst0 lo hi
-+ lo lo lo lo hi lo lo lo lo hi hi hi lo lo lo lo hi mdac
-xdr vdda vddd 0 vcm vcm drp drn refp refn vcm ibdr cst1 cst0 lo hi
-+ lo lo lo lo lo lo lo lo lo hi hi hi lo lo lo lo hi mdac
-xdl 0 vddd dop don vcm backend_load
-xdc1 vddd 0 dop don refp refn vcm hi lo vddd vddd dc1p dc1n comparator
-xdc2 vddd 0 dop don refp refn vcm hi lo 0 0 dc2p dc2n comparator
+xd  vdda_ac vddd_ac 0 vcm vcm dop don refp refn vcm ibd cst1 cst0 soff son
++ soff soff soff soff son soff soff soff soff son son son soff soff soff soff son mdac
+xdr vdda_ac vddd_ac 0 vcm vcm drp drn refp refn vcm ibdr cst1 cst0 soff son
++ soff soff soff soff soff soff soff soff soff son son son soff soff soff soff son mdac
+xdl 0 vddd_ac dop don vcm backend_load
+xdc1 vddd_ac 0 dop don refp refn vcm son soff vddd_ac vddd_ac dc1p dc1n comparator
+xdc2 vddd_ac 0 dop don refp refn vcm son soff 0 0 dc2p dc2n comparator
 cwdop dop 0 30f
 cwdon don 0 30f
 xdi xd.vcmi xd.sump xd.sumn inj inject
@@ -199,8 +199,8 @@ xhd3 xdr.ftp hsum hold
 xhd4 xdr.ftn hsum hold
 xhd5 xdr.fbp vcm hold
 xhd6 xdr.fbn vcm hold
-xhd7 xd.xota.cmc hcmca2 hold
-xhd8 xdr.xota.cmc hcmca2 hold
+xhd7 xd.xota.cmc dop don hcmca2 vcm cmhold
+xhd8 xdr.xota.cmc drp drn hcmca2 vcm cmhold
 xhd10 xd.xsw.xcfop.gate hgate2 hold
 xhd11 xd.xsw.xcfon.gate hgate2 hold
 
@@ -213,58 +213,63 @@ vinjcm injcm 0 dc 0 ac 1
 .subckt cm_loop vdda vss vcm hold injcm cms cma csel1 csel0 ret
 + params: cload=1p
 xcore vdda vss vi vi op on vi ib csel1 csel0 cin vb ota_core
-bin cin 0 v = v(hold) + v(injcm)
+bservo sv0 0 v = v(hold) + 10*((v(op) + v(on))/2 - v(vcm))
+lservo sv0 sv 1g
+csv sv 0 1
+bin cin 0 v = v(sv) + v(injcm)
 xcmfb vss op on vcm cms cma ret vb ota_cmfb
 xdummy vdda vss vd vd dp dn vd ibd csel1 csel0 ret vbd ota_core
-lret ret hold 1g
-ib vdda ib 10u
-ibd vdda ibd 10u
+xret ret dp dn hold vcm cmhold
+ib vdda ib dc 10u pwl(0 0)
+ibd vdda ibd dc 10u pwl(0 0)
 cop op 0 {cload}
 con on 0 {cload}
 cdp dp 0 {cload}
 cdn dn 0 {cload}
 .ends cm_loop
 
-xe1 vdda 0 vcm hcmca1 injcm lo hi csp1 csp0 e1r cm_loop cload=2.14p
-xe2 vdda 0 vcm hcmca2 injcm lo hi csp1 csp0 e2r cm_loop cload=1.5p
-xe3 vdda 0 vcm hcmcs1 injcm hi lo csp1 csp0 e3r cm_loop cload=0.1p
+xe1 vdda_ac 0 vcm hcmca1 injcm soff son csp1 csp0 e1r cm_loop cload=2.14p
+xe2 vdda_ac 0 vcm hcmca2 injcm soff son csp1 csp0 e2r cm_loop cload=1.5p
+xe3 vdda_ac 0 vcm hcmcs1 injcm son soff csp1 csp0 e3r cm_loop cload=0.1p
 
 * bias currents of the loop-gain instances
-iiba vdda iba 10u
-iibar vdda ibar 10u
-iibal vdda ibal 10u
-iibb vdda ibb 10u
-iibbr vdda ibbr 10u
-iibbl vdda ibbl 10u
-iibc vdda ibc 10u
-iibcr vdda ibcr 10u
-iibd vdda ibd 10u
-iibdr vdda ibdr 10u
+iiba vdda_ac iba dc 10u pwl(0 0)
+iibar vdda_ac ibar dc 10u pwl(0 0)
+iibal vdda_ac ibal dc 10u pwl(0 0)
+iibb vdda_ac ibb dc 10u pwl(0 0)
+iibbr vdda_ac ibbr dc 10u pwl(0 0)
+iibbl vdda_ac ibbl dc 10u pwl(0 0)
+iibc vdda_ac ibc dc 10u pwl(0 0)
+iibcr vdda_ac ibcr dc 10u pwl(0 0)
+iibd vdda_ac ibd dc 10u pwl(0 0)
+iibdr vdda_ac ibdr dc 10u pwl(0 0)
 
 * ----------------------------------------------------------------------------
 * Run: transient for the holds, then the loop gains
 * ----------------------------------------------------------------------------
 
-* Phase ends of cycle 14: phase 1 ends at 1449.5 ns, phase 2 at 1499.5 ns.
+* Cycle 14 on the bench phases: phase 1 ends at 1449 ns, phase 2 at 1499 ns.
 .tran 0.1n 1.5u 0 10n
 
 .control
-save v(xtr.xs1.xota.cmc) v(xtr.xs2.xota.cmc) v(xtr.xs1.xsw.xcfop.gate)
-+ v(xtr.xs2.xsw.xcfop.gate) v(xtr.xs2.xsw.xinap.gate) v(xtr.xs1.sump)
-+ v(xtr.r1p) v(xtr.r1n) v(resp) v(resn)
+save v(xs1.xota.cmc) v(xs2.xota.cmc) v(xs1.xsw.xcfop.gate)
++ v(xs2.xsw.xcfop.gate) v(xs2.xsw.xinap.gate) v(xs1.sump)
++ v(r1p) v(r1n) v(resp) v(resn) v(aop) v(aon) v(cop) v(con)
++ v(xa.ftp) v(xa.ftn) v(xb.ftp) v(xb.ftn) v(xc.ftp) v(xc.ftn) v(xd.ftp) v(xd.ftn)
++ v(e1r) v(e2r) v(e3r) v(xa.xota.cmc) v(xc.xota.cmc)
 run
-meas tran cmca1 find v(xtr.xs1.xota.cmc) at=1499.5n
-meas tran cmca2 find v(xtr.xs2.xota.cmc) at=1449.5n
-meas tran cmcs2 find v(xtr.xs2.xota.cmc) at=1499.5n
-meas tran cmcs1 find v(xtr.xs1.xota.cmc) at=1449.5n
-meas tran gate1 find v(xtr.xs1.xsw.xcfop.gate) at=1499.5n
-meas tran gate2 find v(xtr.xs2.xsw.xcfop.gate) at=1449.5n
-meas tran gatein find v(xtr.xs2.xsw.xinap.gate) at=1499.5n
-meas tran vsum find v(xtr.xs1.sump) at=1499.5n
-meas tran cm1p find v(xtr.r1p) at=1499.5n
-meas tran cm1n find v(xtr.r1n) at=1499.5n
-meas tran cm2p find v(resp) at=1449.5n
-meas tran cm2n find v(resn) at=1449.5n
+meas tran cmca1 find v(xs1.xota.cmc) at=1498.8n
+meas tran cmca2 find v(xs2.xota.cmc) at=1448.8n
+meas tran cmcs2 find v(xs2.xota.cmc) at=1498.8n
+meas tran cmcs1 find v(xs1.xota.cmc) at=1448.8n
+meas tran gate1 find v(xs1.xsw.xcfop.gate) at=1498.8n
+meas tran gate2 find v(xs2.xsw.xcfop.gate) at=1448.8n
+meas tran gatein find v(xs2.xsw.xinap.gate) at=1498.8n
+meas tran vsum find v(xs1.sump) at=1498.8n
+meas tran cm1p find v(r1p) at=1498.8n
+meas tran cm1n find v(r1n) at=1498.8n
+meas tran cm2p find v(resp) at=1448.8n
+meas tran cm2n find v(resn) at=1448.8n
 alter vhcmca1 dc = cmca1
 alter vhcmca2 dc = cmca2
 alter vhcmcs2 dc = cmcs2
@@ -273,7 +278,6 @@ alter vhgate1 dc = gate1
 alter vhgate2 dc = gate2
 alter vhgin dc = gatein
 alter vhsum dc = vsum
-op
 echo "cmc_stage1_v = $&cmca1"
 echo "cmc_stage2_v = $&cmca2"
 echo "gate_cfo1_v = $&gate1"
@@ -282,12 +286,19 @@ echo "gate_in_v = $&gatein"
 echo "summing_node_v = $&vsum"
 let tran_cm1 = (cm1p + cm1n)/2
 let tran_cm2 = (cm2p + cm2n)/2
-let op_cm_a = (v(aop) + v(aon))/2
-let op_cm_c = (v(cop) + v(con))/2
-let dr11_a = (op_cm_a - tran_cm1)*1e3
-let dr11_c = (op_cm_c - tran_cm2)*1e3
+set tran_cm1 = "$&tran_cm1"
+set tran_cm2 = "$&tran_cm2"
+set cmc_a1 = "$&cmca1"
+set cmc_a2 = "$&cmca2"
+op
+let dr11_a = ((v(aop) + v(aon))/2 - $tran_cm1)*1e3
+let dr11_c = ((v(cop) + v(con))/2 - $tran_cm2)*1e3
+let dr11_cmc_a = (v(xa.xota.cmc) - $cmc_a1)*1e3
+let dr11_cmc_c = (v(xc.xota.cmc) - $cmc_a2)*1e3
 echo "op_cm_stage1_mv_from_tran = $&dr11_a"
 echo "op_cm_stage2_mv_from_tran = $&dr11_c"
+echo "op_cmc_stage1_mv_from_tran = $&dr11_cmc_a"
+echo "op_cmc_stage2_mv_from_tran = $&dr11_cmc_c"
 ac dec 40 1k 5g
 set wr_singlescale
 set wr_vecnames

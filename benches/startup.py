@@ -33,7 +33,9 @@ def main():
     ends = np.arange(np.ceil(up / PERIOD), np.floor(time[-1] / PERIOD)) * PERIOD + 99.5e-9
     ends = ends[ends < time[-1]]
     residue = sample(time, wave["r1"], ends)
-    settled = settle_cycles(residue, TOLERANCE)
+    first = settle_cycles(residue, TOLERANCE)
+    # whole clock cycles from the supplies at 90 % to the first settled amplify end
+    settled = int(np.ceil((ends[min(first, len(ends) - 1)] - up) / PERIOD))
 
     last = ends[-3:]
     d = decisions(sample(time, wave["d1h"], last - 20e-9).mean() > vddd / 2, sample(time, wave["d1l"], last - 20e-9).mean() > vddd / 2)
@@ -45,7 +47,7 @@ def main():
     print(f"output_cm_from_vcm_mv = {common_miss * 1e3:.4f}")
     print(f"alive = {int(alive)}")
     # A stage that never came alive has not settled within the run.
-    print(f"settle_cycles = {settled if alive else len(ends)}")
+    print(f"settle_cycles = {settled if alive and first < len(ends) else len(ends)}")
 
     test = read_table(folder / "startup_test.txt", ["time", "clk", "bit", "test_on"])
     rises = crossings(test["time"], test["test_on"], vddd / 2, +1)

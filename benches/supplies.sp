@@ -1,0 +1,11 @@
+* ============================================================================
+* supplies.sp: VDDA and VDDD ramped from 0 V in 50 ns
+* ============================================================================
+
+* Starting from 0 V leaves no latch at mid-rail after the operating point.
+vdda vddas 0 pwl(0 0 50n {vdd})
+rvdda vddas vdda 0.5
+cvdda vdda 0 2n
+vddd vddds 0 pwl(0 0 50n {vddd})
+rvddd vddds vddd 0.5
+cvddd vddd 0 2n

@@ -1,0 +1,89 @@
+# BAOS
+
+BAOS is the front end of a 10 MS/s pipeline ADC on SKY130: two 1.5-bit
+flip-around MDAC stages and the sub-ADC of the third stage, built from the
+kit's 1.8 V devices. By clock gating alone the two MDACs become the
+integrators of a second-order single-bit CIFB sigma-delta modulator, and one
+third-stage comparator becomes its quantizer. The first integrator samples the
+input and feeds back y through the same capacitor unit, so the DC transfer of
+this probe is one without calibration. A production tester reads the probe's
+bitstream (and, once the decimator exists, its DC word) on one digital pin.
+
+## 1. Block diagram
+
+```
+ VINP/N --> stage 1 (mdac) --------> stage 2 (mdac) --------> RESP/N (back end)
+            + 2 comparators  D1H/L   + 2 comparators  D2H/L   + stage-3 sub-ADC (2 comparators) -> D3H/L
+                 ^                        ^                         | D3H is the quantizer in test mode
+                 +------ clkgen: phases, NAND/NOR gating, DAC decode, y register <--- CLK, TEST_EN, RST_N
+                                   +--> BIT, TEST_ON
+```
+
+Each `mdac` holds a fully differential two-stage Miller OTA with a
+switched-capacitor CMFB and a Miller bank on CSEL[1:0], four sampling and four
+feedback `cap_mim_m3_1` units per side, and bootstrapped NMOS switches. In
+test mode stage 1 samples on unit A alone and feeds back y through it onto
+four units of Cf (a1 = b1 = 1/4), stage 2 integrates with c1 = 1 and a2 = 1/2,
+and the quantizer's decision is held in clkgen's y register.
+
+## 2. Results
+
+RESULTS_TABLE
+
+## 3. Pins
+
+The front end (`cells/frontend.sp`) has the pins below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDDA, VDDD, VSS | supply | 1.62 to 1.98 V; OTAs on VDDA, all else on VDDD |
+| VINP, VINN | in | input, common mode VCM, 1.6 Vpp differential full scale |
+| VCM | in | VDDA/2 |
+| REFP, REFN | in | VCM + 0.4 V and VCM - 0.4 V |
+| IBIAS1, IBIAS2 | in | 10 uA into the pin, one for each OTA |
+| CLK | in | 10 MHz, 50 % duty, high is phase 1 |
+| RST_N | in | asynchronous reset of clkgen's registers, low at power-up |
+| TEST_EN | in | 0 pipeline mode, 1 test mode, synchronised in clkgen |
+| CSEL1, CSEL0 | in | Miller select: 01 in pipeline mode, 10 in test mode |
+| RESP, RESN | out | stage-2 residue |
+| D1H ... D3L | out | sub-ADC thermometer bits |
+| BIT | out | test-mode bitstream (y register) |
+| TEST_ON | out | synchronised test mode, high from the clear cycle on |
+
+## 4. Use
+
+The project needs `signoff`, the sign-off command installed on this machine,
+with ngspice 45 and the SKY130 kit under `$PDK_ROOT`. Only a run whose last
+line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed stands in `signoff/pending`, which lists every unmet row with its best
+figure and every part of the specification that is not built yet.
+
+Set up, then run the main job (the probe, the front end in test mode, at the
+typical corner):
+
+    python3 -m pip install numpy scipy pytest
+    signoff sim signoff/baos.toml probe --corner typical
+
+Run the tests of the measurement code:
+
+    make test
+
+`make sim BENCH=name` runs any bench at one corner, `make signoff` runs the
+whole sign-off, and `bash .ci/run` does what CI does.
+
+## 5. Repository
+
+The folders below hold the design.
+
+| Folder | Contents |
+|---|---|
+| cells/ | one SPICE subcircuit a block: ota, mdac_caps, mdac_switches, mdac, comparator, clkgen, frontend |
+| benches/ | the sign-off decks and their post scripts; benches/design/ holds the block design benches |
+| measure/ | Python that reads the decks' output: sinc2 word, residue and chain fits, phase margin, settling, edge order |
+| signoff/ | baos.toml, the copied limits and the pending list |
+| doc/ | design review table and design notes |
+| tests/ | pytest suite, its cases and the planted faults |
+
+## 6. Run times
+
+RUN_TIMES
