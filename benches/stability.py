@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -18,8 +19,19 @@ CONFIGURATIONS = {
 }
 
 
+# The held instances must sit where the operating transient left them.
+AGREEMENT_MV = 10
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
+    log = (folder / "run.log").read_text()
+    for name in ("op_cm_stage1", "op_cm_stage2", "op_cmc_stage1", "op_cmc_stage2"):
+        found = re.search(rf"^{name}_mv_from_tran = (\S+)", log, re.M)
+        if not found:
+            raise ValueError(f"run.log has no line {name}_mv_from_tran")
+        if not abs(float(found[1])) <= AGREEMENT_MV:
+            raise ValueError(f"{name} of the operating point is {found[1]} mV from the transient")
     names = ["frequency"] + [f"t{key}_{part}" for key in CONFIGURATIONS for part in ("re", "im")]
     wave = read_table(folder / "loopgain.txt", names)
     margins = {}

@@ -4,10 +4,6 @@ BAOS stability: OTA loop gains in the MDAC and integrator configurations
 .param vdd=1.8 vddd=1.8
 .param cselt1=1 cselt0=0
 
-* Device bypass lets the operating point of the many held instances settle
-* on a false solution, with outputs near ground.
-.option bypass=0
-
 .include supplies.sp
 
 * The loop-gain instances run from their own rails, which are off through
@@ -290,6 +286,9 @@ set tran_cm1 = "$&tran_cm1"
 set tran_cm2 = "$&tran_cm2"
 set cmc_a1 = "$&cmca1"
 set cmc_a2 = "$&cmca2"
+* Device bypass lets the operating point of the many held instances settle
+* on a false solution with the outputs near ground, so it is off from here.
+option bypass=0
 op
 let dr11_a = ((v(aop) + v(aon))/2 - $tran_cm1)*1e3
 let dr11_c = ((v(cop) + v(con))/2 - $tran_cm2)*1e3

@@ -172,6 +172,11 @@ xscn    bn    CMS   cmc   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.121
 xdcp    cmc   CMA   cmc   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half the channel of xscp
 xdcn    cmc   CMA   cmc   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half the channel of xscn
 
+* The common-mode loop crossed over near 80 MHz with 42 degrees at typical.
+* A fixed capacitor on cmc divides the sense capacitors down and moves the
+* crossover below the mirror pole.
+xccm    cmc   VSS   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
 * ----------------------------------------------------------------------------
 * Estimated wire loads
 * ----------------------------------------------------------------------------
