@@ -17,13 +17,13 @@ rinn vcm vinn 100
 
 .tran 0.1n 1.2u 0 10n
 
-.meas tran r1p avg v(r1p) from=1098n to=1098.8n
-.meas tran r1n avg v(r1n) from=1098n to=1098.8n
-.meas tran offset_mv param='(r1p-r1n)/2*1e3'
-
 .control
 save v(r1p) v(r1n)
 run
+meas tran r1p find v(r1p) at=1098.8n
+meas tran r1n find v(r1n) at=1098.8n
+let offset_mv = (r1p - r1n)/2*1e3
+echo "offset_mv = $&offset_mv"
 .endc
 
 .end
