@@ -1,5 +1,9 @@
 BAOS chain: front-end transfer over 33 DC levels
 
+* ============================================================================
+* chain.sp: front end in pipeline mode over 33 DC levels
+* ============================================================================
+
 .include ../cells/frontend.sp
 .include rig.sp
 .include pins.sp
@@ -30,7 +34,7 @@ xdut vdda vddd 0 vinp vinn vcm refp refn ibias1 ibias2 clk rst_n test_en
 * Run
 * ----------------------------------------------------------------------------
 
-.tran 0.1n 4u 0 10n
+.tran 0.1n 5u 0 10n
 
 .control
 save v(vinp) v(vinn) v(refp) v(refn) v(resp) v(resn) v(d1h) v(d1l) v(d2h) v(d2l)

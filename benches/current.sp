@@ -1,5 +1,9 @@
 BAOS current: front-end supply current in pipeline mode
 
+* ============================================================================
+* current.sp: front-end supply current in pipeline mode
+* ============================================================================
+
 .include ../cells/frontend.sp
 .include rig.sp
 .include pins.sp

@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure.fits import chain_error_pct, decisions, redundancy_misses, residue_error_pct  # noqa: E402
 from measure.waves import read_table, sample  # noqa: E402
 
-FIRST_CYCLE, LEVELS, PERIOD = 6, 33, 100e-9
+FIRST_CYCLE, LEVELS, PERIOD = 16, 33, 100e-9
 
 # Sampling times within the cycle of each level. The residue bench runs on
 # bench phases (stage 2 samples at 99 ns); the chain bench on clkgen, whose

@@ -1,5 +1,9 @@
 BAOS offset: stage-1 residue at zero input
 
+* ============================================================================
+* offset.sp: stage-1 residue at zero input, mismatch samples
+* ============================================================================
+
 * hand-run defaults; the corner sets its own
 .param vdd=1.8 vddd=1.8
 

@@ -1,5 +1,9 @@
 BAOS probe: test-mode DC transfer through the sinc2 word
 
+* ============================================================================
+* probe.sp: test-mode DC transfer through the sinc2 word
+* ============================================================================
+
 .include ../cells/frontend.sp
 .include rig.sp
 .include pins.sp
@@ -20,7 +24,9 @@ vinn inns 0 {vdd/2-0.4*xin}
 rinn inns vinn 100
 vrst rsts 0 pwl(0 0 150n 0 150.2n {vddd})
 rrst rsts rst_n 100
-vten tens 0 pwl(0 0 230n 0 230.2n {vddd})
+* Test mode is asked for once the supplies and the CMFB have settled, which
+* takes about 15 cycles at slow.
+vten tens 0 pwl(0 0 1430n 0 1430.2n {vddd})
 rten tens test_en 100
 vcs1 csel1 0 {cselt1*vddd}
 vcs0 csel0 0 {cselt0*vddd}
@@ -32,11 +38,11 @@ xdut vdda vddd 0 vinp vinn vcm refp refn ibias1 ibias2 clk rst_n test_en
 * Run: 2 synchroniser cycles, 12 settling bits and a 128-bit frame
 * ----------------------------------------------------------------------------
 
-.tran 0.1n 14.4u 0 10n
+.tran 0.1n 15.6u 0 10n
 
 * Floating Cf plates of stage 2 while it samples
-.meas tran cf2_top_min min v(xdut.xs2.ftp) from=1u to=14.4u
-.meas tran cf2_top_max max v(xdut.xs2.ftp) from=1u to=14.4u
+.meas tran cf2_top_min min v(xdut.xs2.ftp) from=1.7u to=15.6u
+.meas tran cf2_top_max max v(xdut.xs2.ftp) from=1.7u to=15.6u
 
 .control
 save v(clk) v(bit) v(test_on) v(xdut.top2) v(xdut.cft1) v(xdut.cfo1)

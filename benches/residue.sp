@@ -1,5 +1,9 @@
 BAOS residue: stage-1 transfer over 33 DC levels
 
+* ============================================================================
+* residue.sp: stage-1 transfer over 33 DC levels
+* ============================================================================
+
 * hand-run defaults; the corner sets its own
 .param vdd=1.8 vddd=1.8
 
@@ -13,7 +17,7 @@ BAOS residue: stage-1 transfer over 33 DC levels
 .include pair.sp
 
 * Phase 2 of cycle n ends when stage 2 samples at 99 ns.
-.tran 0.1n 4u 0 10n
+.tran 0.1n 5u 0 10n
 
 .control
 save v(vinp) v(vinn) v(refp) v(refn) v(r1p) v(r1n) v(d1h) v(d1l)

@@ -1,5 +1,9 @@
 BAOS stability: OTA loop gains in the MDAC and integrator configurations
 
+* ============================================================================
+* stability.sp: OTA loop gains and the common-mode loops
+* ============================================================================
+
 * hand-run defaults; the corner sets its own
 .param vdd=1.8 vddd=1.8
 .param cselt1=1 cselt0=0
@@ -228,6 +232,55 @@ xe1 vdda_ac 0 vcm hcmca1 injcm soff son csp1 csp0 e1r cm_loop cload=2.14p
 xe2 vdda_ac 0 vcm hcmca2 injcm soff son csp1 csp0 e2r cm_loop cload=1.5p
 xe3 vdda_ac 0 vcm hcmcs1 injcm son soff csp1 csp0 e3r cm_loop cload=0.1p
 
+* Starting guesses for the held operating point: outputs at VCM, cmc near
+* its transient level. Without them Newton can land on a solution with the
+* outputs near ground.
+.nodeset v(aop)={vdd/2}
+.nodeset v(aon)={vdd/2}
+.nodeset v(arp)={vdd/2}
+.nodeset v(arn)={vdd/2}
+.nodeset v(alp)={vdd/2}
+.nodeset v(aln)={vdd/2}
+.nodeset v(bop)={vdd/2}
+.nodeset v(bon)={vdd/2}
+.nodeset v(brp)={vdd/2}
+.nodeset v(brn)={vdd/2}
+.nodeset v(blp)={vdd/2}
+.nodeset v(bln)={vdd/2}
+.nodeset v(cop)={vdd/2}
+.nodeset v(con)={vdd/2}
+.nodeset v(crp)={vdd/2}
+.nodeset v(crn)={vdd/2}
+.nodeset v(dop)={vdd/2}
+.nodeset v(don)={vdd/2}
+.nodeset v(drp)={vdd/2}
+.nodeset v(drn)={vdd/2}
+.nodeset v(xe1.op)={vdd/2}
+.nodeset v(xe1.on)={vdd/2}
+.nodeset v(xe1.dp)={vdd/2}
+.nodeset v(xe1.dn)={vdd/2}
+.nodeset v(xe2.op)={vdd/2}
+.nodeset v(xe2.on)={vdd/2}
+.nodeset v(xe2.dp)={vdd/2}
+.nodeset v(xe2.dn)={vdd/2}
+.nodeset v(xe3.op)={vdd/2}
+.nodeset v(xe3.on)={vdd/2}
+.nodeset v(xe3.dp)={vdd/2}
+.nodeset v(xe3.dn)={vdd/2}
+.nodeset v(xa.xota.cmc)={0.362*vdd}
+.nodeset v(xar.xota.cmc)={0.362*vdd}
+.nodeset v(xal.xota.cmc)={0.362*vdd}
+.nodeset v(xb.xota.cmc)={0.362*vdd}
+.nodeset v(xbr.xota.cmc)={0.362*vdd}
+.nodeset v(xbl.xota.cmc)={0.362*vdd}
+.nodeset v(xc.xota.cmc)={0.362*vdd}
+.nodeset v(xcr.xota.cmc)={0.362*vdd}
+.nodeset v(xd.xota.cmc)={0.362*vdd}
+.nodeset v(xdr.xota.cmc)={0.362*vdd}
+.nodeset v(e1r)={0.362*vdd}
+.nodeset v(e2r)={0.362*vdd}
+.nodeset v(e3r)={0.362*vdd}
+
 * bias currents of the loop-gain instances
 iiba vdda_ac iba dc 10u pwl(0 0)
 iibar vdda_ac ibar dc 10u pwl(0 0)
@@ -244,8 +297,9 @@ iibdr vdda_ac ibdr dc 10u pwl(0 0)
 * Run: transient for the holds, then the loop gains
 * ----------------------------------------------------------------------------
 
-* Cycle 14 on the bench phases: phase 1 ends at 1449 ns, phase 2 at 1499 ns.
-.tran 0.1n 1.5u 0 10n
+* Cycle 19 on the bench phases, after the start-up at slow: phase 1 ends at
+* 1949 ns, phase 2 at 1999 ns.
+.tran 0.1n 2u 0 10n
 
 .control
 save v(xs1.xota.cmc) v(xs2.xota.cmc) v(xs1.xsw.xcfop.gate)
@@ -254,18 +308,18 @@ save v(xs1.xota.cmc) v(xs2.xota.cmc) v(xs1.xsw.xcfop.gate)
 + v(xa.ftp) v(xa.ftn) v(xb.ftp) v(xb.ftn) v(xc.ftp) v(xc.ftn) v(xd.ftp) v(xd.ftn)
 + v(e1r) v(e2r) v(e3r) v(xa.xota.cmc) v(xc.xota.cmc)
 run
-meas tran cmca1 find v(xs1.xota.cmc) at=1498.8n
-meas tran cmca2 find v(xs2.xota.cmc) at=1448.8n
-meas tran cmcs2 find v(xs2.xota.cmc) at=1498.8n
-meas tran cmcs1 find v(xs1.xota.cmc) at=1448.8n
-meas tran gate1 find v(xs1.xsw.xcfop.gate) at=1498.8n
-meas tran gate2 find v(xs2.xsw.xcfop.gate) at=1448.8n
-meas tran gatein find v(xs2.xsw.xinap.gate) at=1498.8n
-meas tran vsum find v(xs1.sump) at=1498.8n
-meas tran cm1p find v(r1p) at=1498.8n
-meas tran cm1n find v(r1n) at=1498.8n
-meas tran cm2p find v(resp) at=1448.8n
-meas tran cm2n find v(resn) at=1448.8n
+meas tran cmca1 find v(xs1.xota.cmc) at=1998.8n
+meas tran cmca2 find v(xs2.xota.cmc) at=1948.8n
+meas tran cmcs2 find v(xs2.xota.cmc) at=1998.8n
+meas tran cmcs1 find v(xs1.xota.cmc) at=1948.8n
+meas tran gate1 find v(xs1.xsw.xcfop.gate) at=1998.8n
+meas tran gate2 find v(xs2.xsw.xcfop.gate) at=1948.8n
+meas tran gatein find v(xs2.xsw.xinap.gate) at=1998.8n
+meas tran vsum find v(xs1.sump) at=1998.8n
+meas tran cm1p find v(r1p) at=1998.8n
+meas tran cm1n find v(r1n) at=1998.8n
+meas tran cm2p find v(resp) at=1948.8n
+meas tran cm2n find v(resn) at=1948.8n
 alter vhcmca1 dc = cmca1
 alter vhcmca2 dc = cmca2
 alter vhcmcs2 dc = cmcs2

@@ -1,5 +1,9 @@
 BAOS startup: front end from 0 V supplies to a settled residue
 
+* ============================================================================
+* startup.sp: power-up from 0 V, pipeline and test mode
+* ============================================================================
+
 .include ../cells/frontend.sp
 .include rig.sp
 .include pins.sp

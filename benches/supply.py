@@ -15,7 +15,7 @@ from measure.waves import read_table, sample  # noqa: E402
 
 PERIOD = 100e-9
 POSITIONS = (2, 13, 25, 37, 47.5)
-QUIET = np.arange(8, 12)
+QUIET = np.arange(16, 20)
 
 
 def main():
@@ -28,7 +28,7 @@ def main():
     quiet = residue(QUIET)
     shifts = []
     for block, position in enumerate(POSITIONS):
-        shifts.append(largest_shift(quiet, residue(12 + 4 * block + np.arange(4))))
+        shifts.append(largest_shift(quiet, residue(20 + 4 * block + np.arange(4))))
         print(f"shift_{block}_mv = {shifts[-1] * 1e3:.5f}")
     print(f"residue_shift_mv = {max(shifts) * 1e3:.5f}")
 

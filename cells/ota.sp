@@ -152,9 +152,10 @@ cwvcmp  vcmp  VSS   5f
 xcsp    OUTP  cmc   sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcsn    OUTN  cmc   sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* refresh capacitors
-xcrp    tp    bp    sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcrn    tn    bn    sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* refresh capacitors, twice the sense units, so that a power-up error of
+* 0.8 V is gone within 20 cycles at slow
+xcrp    tp    bp    sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
+xcrn    tn    bn    sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
 
 * The refresh capacitors are charged in the amplify phase and shared in the
 * sampling phase, so only the sense capacitors load the outputs in amplify.
@@ -175,7 +176,7 @@ xdcn    cmc   CMA   cmc   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12
 * The common-mode loop crossed over near 80 MHz with 42 degrees at typical.
 * A fixed capacitor on cmc divides the sense capacitors down and moves the
 * crossover below the mirror pole.
-xccm    cmc   VSS   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xccm    cmc   VSS   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads

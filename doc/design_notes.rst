@@ -81,6 +81,24 @@ which they were met.
    A regular-Vt input pair at VCM = 0.81 V took 2.1 ns. An LVT pair resolves
    5 mV in 1.38 ns.
 
+2.8 Lean bootstrapped switch: discharge through a cascode into CTRL
+   The 11-device switch first put 2.27 V across the cascode at turn-off,
+   since the bottom plate drops after CTRL. The gate now discharges into the
+   bottom plate through one NMOS, and the cascode is gone.
+
+2.9 Lean bootstrapped switch: turn-off of 1.1 to 2 ns at slow
+   The device holding the lift gate fought its reset device. The hold device
+   is long and the reset device 2 um wide.
+
+2.10 Lean comparator: latch state loaded the StrongARM unevenly
+   A NAND latch on the StrongARM nodes made the +Vref/4 comparator stick under
+   a +-5 mV alternating input. A state-free set stage drives the output pair.
+
+2.11 Lean comparator: threshold plate slower than the decision
+   Without the stack-node resets the decision beat the plate and the slow
+   threshold fell to 154 mV. A 1.68 um release NOR and 2.5 um plate NMOS fix
+   it; the +Vref/4 decision at slow takes 1.76 to 2.08 ns (open against 2 ns).
+
 3. Clock generator
 ==================
 
@@ -102,6 +120,15 @@ which they were met.
    outputs. Phase-2 gating reads latched copies of the mode that update only
    once phase 2 is low.
 
+3.5 Lean clock generator: long-channel delay stages into big buffers
+   Edges of 0.29 to 0.35 ns came from the slow ramp of the delay stages, and
+   larger drivers did not help. A small inverter after each slow node and two
+   or three stages of rising size bring the worst edge to 0.28 ns.
+
+3.6 Lean clock generator: weak master keeper won at slow
+   With l = 1 um the keeper held the master latch, and TEST_ON never rose at
+   slow. The keeper is 4 um long.
+
 4. Front end
 ============
 
@@ -115,3 +142,42 @@ which they were met.
    about 1,000 points a clock cycle. A maximum step of 10 ns lets the step
    follow the edges, about 220 points a cycle, and KLU cuts the factor time
    by four.
+
+4.3 Probe transient over 30 minutes
+   The first cut of the front end had about 1,850 MOSFETs, and every edge of
+   every block sets a time point for all of them, so a 14.4 us test-mode run
+   did not finish in 30 minutes at typical. The clock generator went from 654
+   to 378 MOSFETs, the bootstrapped switch from 23 to 11 and the comparator
+   from 67 to 39, the unused sub-ADC comparators are held in reset in test
+   mode, and device bypass is on. A probe run then took 24 minutes at typical
+   with five other runs on the eight cores. A reltol of 2e-3 would halve it,
+   but it moved U2 by 42 mV in 20 cycles, so it was not taken.
+
+4.4 Residue scattered by +-1.5 mV
+   With ngspice's default reltol of 1e-3 the residue error jumped from level
+   to level by up to 1.5 mV, about the whole budget, in a noiseless
+   simulation. The residue, supply and offset benches run at reltol 1e-4, and
+   the residue error fell from 0.120 to 0.040 % FS at typical.
+
+4.5 Loop-gain operating point with the outputs near a rail
+   With cmc held at its transient value, the operating point put the output
+   common mode 0.58 V low, because the common-mode gain from cmc is several
+   hundred. A DC-only servo through a 1 GH inductor now moves cmc until the
+   output common mode sits at VCM; the operating point then lies within
+   1.3 mV of the transient, and the bench refuses a run where it does not lie
+   within 10 mV.
+
+4.6 Device bypass and the held operating point
+   With bypass on, the operating point of the many held instances failed
+   gmin stepping and settled on a false solution. Bypass is turned off for
+   the operating point and the AC sweep of the stability bench.
+
+4.7 Common-mode loop at 42 degrees
+   The CMFB loop crossed over near 80 MHz with 42 degrees at typical, above
+   the 35 MHz differential loop. A 200 fF MIM on cmc divides the sense
+   capacitors down, and the margin is 65 degrees at typical.
+
+4.8 Parameter measures after a control-block run
+   ``.meas ... param`` lines evaluated to nothing when the deck ran its
+   transient from a control block, so the current and offset figures were
+   missing. Those decks measure in the control block.

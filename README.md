@@ -56,7 +56,8 @@ The project needs `signoff`, the sign-off command installed on this machine,
 with ngspice 45 and the SKY130 kit under `$PDK_ROOT`. Only a run whose last
 line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed stands in `signoff/pending`, which lists every unmet row with its best
-figure and every part of the specification that is not built yet.
+figure and every part of the specification that is not built yet. The
+front end is not signed off today: its last line is SIGNOFF OPEN.
 
 Set up, then run the main job (the probe, the front end in test mode, at the
 typical corner):
