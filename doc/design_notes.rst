@@ -181,3 +181,24 @@ which they were met.
    ``.meas ... param`` lines evaluated to nothing when the deck ran its
    transient from a control block, so the current and offset figures were
    missing. Those decks measure in the control block.
+
+4.9 Output common mode far above VCM at slow (open)
+   At the slow corner (ss, 1.62 V, -40 C) the stage-1 output common mode in
+   the amplify phase settles 0.4 V above VCM once the residue is near -FS, and
+   125 mV above it with 0.15 V in. The N output then runs into the VDDA rail,
+   and the residue at the lowest levels is off by up to 42 mV. The summing
+   nodes follow the output through Cf and sit near 0.78 V, against a VCMI of
+   0.60 V. The likely cause is the PMOS input pair's tail, which has under
+   0.2 V of headroom at slow with VCMI at 0.6 V. A rise of the input common
+   mode then cuts the tail current and raises the output common mode further,
+   faster than the switched-capacitor CMFB corrects it. The planned fix is a
+   VCMI about 0.1 V lower at every corner. Until then the rows that the slow
+   corner misses stand on the pending list with their best figures.
+
+4.10 CMFB settling slowed by its hold capacitor
+   The 200 fF capacitor that fixed the common-mode phase margin (4.7) made the
+   refresh capacitors share their charge with three times the capacitance, and
+   the output common mode at slow was still 0.5 V off after 10 cycles. The
+   refresh units are twice the sense units and the hold capacitor is 100 fF,
+   which leaves 55 mV after 10 cycles and 2.6 mV after 15 at slow, in the
+   OTA start-up bench, with 57 degrees of common-mode margin at typical.

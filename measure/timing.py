@@ -15,6 +15,14 @@ def settle_cycles(values, tolerance, final=None):
     return int(outside[-1] + 1) if outside.size else 0
 
 
+def _nearest(points, edges):
+    """For each point, the edge closest to it in time."""
+    points, edges = np.asarray(points, float), np.asarray(edges, float)
+    if points.size == 0 or edges.size == 0:
+        raise ValueError("no edges to compare")
+    return edges[np.argmin(np.abs(points[:, None] - edges[None, :]), axis=1)]
+
+
 def order_margin(earlier, later):
     """Least time from each later edge back to the nearest earlier edge.
 
@@ -22,20 +30,14 @@ def order_margin(earlier, later):
     100 ns cycle, so the nearest edge is the one of the same phase end. A
     negative margin means the order was broken.
     """
-    earlier, later = np.sort(np.asarray(earlier, float)), np.sort(np.asarray(later, float))
-    if earlier.size == 0 or later.size == 0:
-        raise ValueError("no edges to compare")
-    nearest = earlier[np.argmin(np.abs(later[:, None] - earlier[None, :]), axis=1)]
-    return float(np.min(later - nearest))
+    later = np.asarray(later, float)
+    return float(np.min(later - _nearest(later, earlier)))
 
 
 def lead_margin(first, second):
     """Least time from each first edge forward to the nearest second edge."""
-    first, second = np.asarray(first, float), np.asarray(second, float)
-    if first.size == 0 or second.size == 0:
-        raise ValueError("no edges to compare")
-    nearest = second[np.argmin(np.abs(first[:, None] - second[None, :]), axis=1)]
-    return float(np.min(nearest - first))
+    first = np.asarray(first, float)
+    return float(np.min(_nearest(first, second) - first))
 
 
 def largest_shift(reference, values):

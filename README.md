@@ -87,4 +87,25 @@ The folders below hold the design.
 
 ## 6. Run times
 
-RUN_TIMES
+The times below are wall-clock minutes from the verification run of
+`.ci/run` on commit ad2242c, in which eight ngspice runs shared the eight cores
+(schematic netlists).
+
+| Run | Minutes |
+|---|---|
+| probe, one transient of 15.6 us at slow (three inputs) | 19.7, 20.3, 21.1 |
+| probe, one transient at typical (three inputs) | 18.6 to 19.9 |
+| chain, 5 us of the front end, each corner | 3.4 to 3.9 |
+| residue, 5 us of the stage pair on bench phases, each corner | 2.0 to 2.4 |
+| whole `.ci/run` | CI_MINUTES |
+
+The plan's budget of 3 minutes for a probe transient at slow is missed by a
+factor of seven. The front end has 1,118 MOSFETs after the second pass,
+and every edge of any block sets a time point for all of them. What was tried
+is recorded in the design notes (sections 4.2 and 4.3): a maximum time step in
+place of the print step, KLU, device bypass, leaner clock generator, switch
+and comparator cells, sub-ADC comparators held in reset in test mode, and a
+looser reltol, which was rejected because it moved the integrator states by
+tens of millivolts. The residue, supply, offset and stability benches run the
+two stages on bench phases, which costs a tenth of the front end. CI takes
+longer than its 30-minute aim.
