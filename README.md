@@ -28,7 +28,46 @@ and the quantizer's decision is held in clkgen's y register.
 
 ## 2. Results
 
-RESULTS_TABLE
+The table below holds every row of the specification's limits as the
+verification run of `.ci/run` on commit ad2242c measured it: `signoff run
+signoff/baos.toml` in a fresh clone, every figure from the schematic netlists
+(no layout is drawn yet). Worst is the worst value over the row's corners,
+inputs and mismatch samples, and Where is the run that gave it. Rows marked
+open stand in `signoff/pending` with their reasons.
+
+| Row | Limit | Worst | Where | Status | Netlist |
+|---|---|---|---|---|---|
+| residue | <= 0.1 % FS | 2.68 % FS | slow (0.060 at fast, 0.025 at typical) | open: missed at slow | schematic |
+| chain | <= 0.1 % FS | 3.07 % FS | slow (0.064 at fast, 0.052 at typical) | open: missed at slow | schematic |
+| chain_typ | <= 0.1 % FS | 0.052 % FS | typical | met | schematic |
+| probe | <= 0.5 % FS | 0.078 % FS | slow_hot and fast, x = +0.6 | met | schematic |
+| probe_typ | <= 0.5 % FS | 0.054 % FS | typical, x = -0.6 | met | schematic |
+| pm_mdac | >= 60 deg | 76.2 deg | typical (80.7 at slow_hot) | open: not measured at slow and fast | schematic |
+| pm_integrator | >= 60 deg | 88.2 deg | typical (92.3 at slow_hot) | open: not measured at slow and fast | schematic |
+| pm_stage2 | >= 60 deg | 78.2 deg | typical (85.3 at slow_hot) | open: not measured at slow and fast | schematic |
+| pm_cmfb | >= 45 deg | 57.1 deg | typical (63.6 at slow_hot) | open: not measured at slow and fast | schematic |
+| startup | <= 20 cycles | 38 cycles | slow (2 at the other corners) | open: missed at slow | schematic |
+| supply | <= 0.5 mV | 4.65 mV | slow, sample 5 (0.34 at typical and slow_hot, 0.30 at fast) | open: missed at slow | schematic |
+| idd | <= 2.5 mA | 1.04 mA | typical | met | schematic |
+| model_sndr, model_swing, model_agreement | see limits | | | open: model not built | |
+| logic_bench, logic_reset, flow_route, flow_setup, flow_hold | see limits | | | open: decimator not built | |
+| offset (stretch) | sigma <= 3 mV | 5.16 mV | typical, 16 samples | missed, gates nothing | schematic |
+| model_sndr_stretch (stretch) | >= 76 dB | | | not built | |
+
+The test mode, the circuit that sets BAOS apart, meets the probe row at every
+corner: the sinc2 reading of 2 x 64 outputs after 12 settling cycles lies
+within 0.08 % FS of the input at 0 and +-60 % FS. In the same runs the end of
+phase 2 kept its order in every cycle of the frame: CFT1 opened at least
+0.72 ns after TOP2, CFO1 at least 0.68 ns and the stage-1 DAC at least 0.91 ns
+after CFT1, and y_held moved at least 2.48 ns after CFO1 opened and at least
+0.33 ns before the stage-2 DAC closed (all at fast). The slow
+corner (ss, 1.62 V, -40 C) fails every pipeline-mode row: there the stage-1
+output common mode in amplify settles far above VCM, as the design notes
+describe in section 4.9. The planted fault (the stage-1 decode reading D1H for
+D1L) was caught by the chain row. The verdict of that run was SIGNOFF FAIL,
+because the pending list lacked the rows that it found unmet; those rows were
+then added, and nothing else changed in the circuits or benches, so the same
+run now ends in SIGNOFF OPEN.
 
 ## 3. Pins
 
@@ -97,7 +136,7 @@ The times below are wall-clock minutes from the verification run of
 | probe, one transient at typical (three inputs) | 18.6 to 19.9 |
 | chain, 5 us of the front end, each corner | 3.4 to 3.9 |
 | residue, 5 us of the stage pair on bench phases, each corner | 2.0 to 2.4 |
-| whole `.ci/run` | CI_MINUTES |
+| whole `.ci/run` | 59 |
 
 The plan's budget of 3 minutes for a probe transient at slow is missed by a
 factor of seven. The front end has 1,118 MOSFETs after the second pass,
