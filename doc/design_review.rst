@@ -60,8 +60,9 @@ The table below holds every finding and where it is covered.
      - Levels a quarter step (12.5 mV) off each threshold; the ideal
        transfer uses the decision the circuit made; decisions outside the
        redundancy range are counted.
-     - residue and chain benches (``redundancy_misses``); unit test of a
-       level on the threshold decided both ways.
+     - residue bench (stage pair on bench phases, ``redundancy_misses``) and
+       chain bench (front end); unit test of a level on the threshold decided
+       both ways.
    * - DR5
      - Fast corner: y_held loaded on the edge that ends phase 2 races the
        stage-1 DAC and stage 2's sampling.
@@ -114,8 +115,10 @@ The table below holds every finding and where it is covered.
      - moderate
      - Those nodes are held by DC-only bench elements (1 GH inductors) at
        the voltages of an operating transient, which the bench prints.
-     - stability bench: ``vcmi_v``, ``cmc_*_v``, ``gate_*_v`` and the
-       operating-point output common mode.
+     - stability bench: ``cmc_stage1_v``, ``gate_cfo1_v``,
+       ``summing_node_v`` and the differences ``op_cm_stage1_mv_from_tran``
+       and ``op_cmc_stage1_mv_from_tran``; the bench refuses a run whose held
+       operating point lies more than 10 mV from the transient.
    * - DR12
      - CPU: about 50 probe transients per CI run at 5 minutes each exceeds
        the CI budget.
