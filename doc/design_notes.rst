@@ -150,21 +150,24 @@ which they were met.
    to 378 MOSFETs, the bootstrapped switch from 23 to 11 and the comparator
    from 67 to 39, the unused sub-ADC comparators are held in reset in test
    mode, and device bypass is on. A probe run then took 24 minutes at typical
-   with five other runs on the eight cores. A reltol of 2e-3 would halve it,
+   with five other runs on the eight cores (signoff sim of the probe bench at
+   typical, schematic). A reltol of 2e-3 would halve it,
    but it moved U2 by 42 mV in 20 cycles, so it was not taken.
 
 4.4 Residue scattered by +-1.5 mV
    With ngspice's default reltol of 1e-3 the residue error jumped from level
    to level by up to 1.5 mV, about the whole budget, in a noiseless
    simulation. The residue, supply and offset benches run at reltol 1e-4, and
-   the residue error fell from 0.120 to 0.040 % FS at typical.
+   the residue error fell from 0.120 to 0.040 % FS at typical (signoff sim of
+   the residue bench, schematic).
 
 4.5 Loop-gain operating point with the outputs near a rail
    With cmc held at its transient value, the operating point put the output
    common mode 0.58 V low, because the common-mode gain from cmc is several
    hundred. A DC-only servo through a 1 GH inductor now moves cmc until the
    output common mode sits at VCM; the operating point then lies within
-   1.3 mV of the transient, and the bench refuses a run where it does not lie
+   1.3 mV of the transient at typical (signoff sim of the stability bench,
+   schematic), and the bench refuses a run where it does not lie
    within 10 mV.
 
 4.6 Device bypass and the held operating point
@@ -175,7 +178,8 @@ which they were met.
 4.7 Common-mode loop at 42 degrees
    The CMFB loop crossed over near 80 MHz with 42 degrees at typical, above
    the 35 MHz differential loop. A 200 fF MIM on cmc divides the sense
-   capacitors down, and the margin is 65 degrees at typical.
+   capacitors down, and the margin is 65 degrees at typical (signoff sim of
+   the stability bench, schematic).
 
 4.8 Parameter measures after a control-block run
    ``.meas ... param`` lines evaluated to nothing when the deck ran its
