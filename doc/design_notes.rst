@@ -31,7 +31,8 @@ which they were met.
 
 1.5 Swing edge 0.207 V from the rails at slow
    The loads were mirrored from a dense PMOS reference. A separate
-   low-density reference gives 0.194 V, still short of 0.17 V (open).
+   low-density reference gives 0.194 V at slow in the ota_gain design bench,
+   still short of 0.17 V (open).
 
 1.6 Triode nulling resistor unstable at slow
    The triode NMOS rose in resistance when cold and gave a second crossover
@@ -41,11 +42,11 @@ which they were met.
 1.7 Common-mode error of +20 mV in transient
    Charge injection of the CMFB switches onto ``cmc``. Minimum-size switches,
    a double-length ``cmc`` switch and half-size dummies clocked by CMA bring
-   it to -2.4 mV.
+   it to -2.4 mV in the ota_startup design bench at typical.
 
 1.8 VCMI too slow to recover after the summing-node reset
    With 10 pF it was still 1.04 mV off after 10 ns. 20 pF of MIM gives
-   0.13 mV at typical and 0.49 mV at slow.
+   0.13 mV at typical and 0.49 mV at slow in the ota_vcmi design bench.
 
 2. Switches and comparator
 ==========================
@@ -79,7 +80,7 @@ which they were met.
 
 2.7 Comparator too slow at slow
    A regular-Vt input pair at VCM = 0.81 V took 2.1 ns. An LVT pair resolves
-   5 mV in 1.38 ns.
+   5 mV in 1.38 ns at slow in the comparator_resolution design bench.
 
 2.8 Lean bootstrapped switch: discharge through a cascode into CTRL
    The 11-device switch first put 2.27 V across the cascode at turn-off,
@@ -97,7 +98,8 @@ which they were met.
 2.11 Lean comparator: threshold plate slower than the decision
    Without the stack-node resets the decision beat the plate and the slow
    threshold fell to 154 mV. A 1.68 um release NOR and 2.5 um plate NMOS fix
-   it; the +Vref/4 decision at slow takes 1.76 to 2.08 ns (open against 2 ns).
+   it; the +Vref/4 decision at slow takes 1.76 to 2.08 ns in the
+   comparator_resolution design bench (open against 2 ns).
 
 3. Clock generator
 ==================
@@ -123,7 +125,8 @@ which they were met.
 3.5 Lean clock generator: long-channel delay stages into big buffers
    Edges of 0.29 to 0.35 ns came from the slow ramp of the delay stages, and
    larger drivers did not help. A small inverter after each slow node and two
-   or three stages of rising size bring the worst edge to 0.28 ns.
+   or three stages of rising size bring the worst edge to 0.28 ns in the
+   clkgen_tran design bench.
 
 3.6 Lean clock generator: weak master keeper won at slow
    With l = 1 um the keeper held the master latch, and TEST_ON never rose at
