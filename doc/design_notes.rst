@@ -209,3 +209,16 @@ which they were met.
    refresh units are twice the sense units and the hold capacitor is 100 fF,
    which leaves 55 mV after 10 cycles and 2.6 mV after 15 at slow, in the
    OTA start-up bench, with 57 degrees of common-mode margin at typical.
+
+4.11 Held operating point off again after a small change
+   The servo of 4.5 found the right operating point once, and the next run,
+   with slightly different hold levels, landed 567 mV off again. Starting
+   guesses (``.nodeset``) for every held output at VCM and every cmc at its
+   usual level make the operating point land within 2 mV at typical and
+   slow_hot. At slow and fast it is still refused (77 mV at fast), which
+   leaves the phase-margin rows unmeasured there.
+
+4.12 Redundancy counted beyond full scale
+   The top input level is 12.5 mV beyond full scale, where no decision keeps
+   the residue inside +-Vref, and the first count reported one miss at
+   typical. Only levels inside full scale are now counted.
