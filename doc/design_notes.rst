@@ -214,9 +214,12 @@ which they were met.
    The servo of 4.5 found the right operating point once, and the next run,
    with slightly different hold levels, landed 567 mV off again. Starting
    guesses (``.nodeset``) for every held output at VCM and every cmc at its
-   usual level make the operating point land within 2 mV at typical and
-   slow_hot. At slow and fast it is still refused (77 mV at fast), which
-   leaves the phase-margin rows unmeasured there.
+   usual level make the operating point land within 3 mV of the transient
+   at typical and slow_hot (verification run, schematic). At fast cmc agrees
+   within 0.3 mV, but the transient's own output common mode lies 77 mV from
+   VCM, where the servo puts the operating point, so the bench refuses the
+   run; at slow the common-mode fault of 4.9 puts it 0.7 V off. The
+   phase-margin rows stay unmeasured at those two corners.
 
 4.12 Redundancy counted beyond full scale
    The top input level is 12.5 mV beyond full scale, where no decision keeps
