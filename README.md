@@ -65,9 +65,10 @@ corner (ss, 1.62 V, -40 C) fails every pipeline-mode row: there the stage-1
 output common mode in amplify settles far above VCM, as the design notes
 describe in section 4.9. The planted fault (the stage-1 decode reading D1H for
 D1L) was caught by the chain row. The verdict of that run was SIGNOFF FAIL,
-because the pending list lacked the rows that it found unmet; those rows were
-then added, and nothing else changed in the circuits or benches, so the same
-run now ends in SIGNOFF OPEN.
+because the pending list lacked the rows that it found unmet. Those rows were
+then added and nothing else changed in the circuits or benches. The whole run
+was not repeated, so the SIGNOFF OPEN that it should now end in is expected,
+not observed.
 
 ## 3. Pins
 
@@ -96,7 +97,7 @@ with ngspice 45 and the SKY130 kit under `$PDK_ROOT`. Only a run whose last
 line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed stands in `signoff/pending`, which lists every unmet row with its best
 figure and every part of the specification that is not built yet. The
-front end is not signed off today: its last line is SIGNOFF OPEN.
+front end is not signed off today.
 
 Set up, then run the main job (the probe, the front end in test mode, at the
 typical corner):
