@@ -94,38 +94,38 @@ xrzp    o1n   zp    VSS   sky130_fd_pr__res_high_po w=0.69 l=6 $ about 3.3 kohm,
 xrzn    o1p   zn    VSS   sky130_fd_pr__res_high_po w=0.69 l=6 $ matched to xrzp
 
 * Miller bank, P side
-xcbp    zp    OUTP  sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xcbp    zp    OUTP  sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ fixed unit, always in
 xs0p    zp    CSEL0 s0p   VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ about 150 ohm on
-xc0p    s0p   OUTP  sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xc0p    s0p   OUTP  sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ with the fixed unit 0.30 pF, code 01 for the MDAC
 xs1p    zp    CSEL1 s1p   VSS  sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ twice xs0p for twice the load
-xc1p1   s1p   OUTP  sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-xc1p2   s1p   OUTP  sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xc1p1   s1p   OUTP  sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ with the fixed unit 0.45 pF, code 10 for the integrator
+xc1p2   s1p   OUTP  sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ with the fixed unit 0.45 pF, code 10 for the integrator
 
 * Miller bank, N side
-xcbn    zn    OUTN  sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xcbn    zn    OUTN  sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ fixed unit, always in
 xs0n    zn    CSEL0 s0n   VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ about 150 ohm on
-xc0n    s0n   OUTN  sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xc0n    s0n   OUTN  sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ with the fixed unit 0.30 pF, code 01 for the MDAC
 xs1n    zn    CSEL1 s1n   VSS  sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ twice xs0n for twice the load
-xc1n1   s1n   OUTN  sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-xc1n2   s1n   OUTN  sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xc1n1   s1n   OUTN  sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ with the fixed unit 0.45 pF, code 10 for the integrator
+xc1n2   s1n   OUTN  sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ with the fixed unit 0.45 pF, code 10 for the integrator
 
 * VCMI decoupling
-xcd1    VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcd2    VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcd3    VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcd4    VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcd5    VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcd6    VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcd7    VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcd8    VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcd9    VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcd10   VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcd11   VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcd12   VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcd13   VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcd14   VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcd15   VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcd16   VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcd1    VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 16 x 1.25 pF: VCMI back within 0.5 mV 10 ns after a reset
+xcd2    VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 16 x 1.25 pF: VCMI back within 0.5 mV 10 ns after a reset
+xcd3    VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 16 x 1.25 pF: VCMI back within 0.5 mV 10 ns after a reset
+xcd4    VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 16 x 1.25 pF: VCMI back within 0.5 mV 10 ns after a reset
+xcd5    VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 16 x 1.25 pF: VCMI back within 0.5 mV 10 ns after a reset
+xcd6    VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 16 x 1.25 pF: VCMI back within 0.5 mV 10 ns after a reset
+xcd7    VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 16 x 1.25 pF: VCMI back within 0.5 mV 10 ns after a reset
+xcd8    VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 16 x 1.25 pF: VCMI back within 0.5 mV 10 ns after a reset
+xcd9    VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 16 x 1.25 pF: VCMI back within 0.5 mV 10 ns after a reset
+xcd10   VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 16 x 1.25 pF: VCMI back within 0.5 mV 10 ns after a reset
+xcd11   VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 16 x 1.25 pF: VCMI back within 0.5 mV 10 ns after a reset
+xcd12   VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 16 x 1.25 pF: VCMI back within 0.5 mV 10 ns after a reset
+xcd13   VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 16 x 1.25 pF: VCMI back within 0.5 mV 10 ns after a reset
+xcd14   VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 16 x 1.25 pF: VCMI back within 0.5 mV 10 ns after a reset
+xcd15   VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 16 x 1.25 pF: VCMI back within 0.5 mV 10 ns after a reset
+xcd16   VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 16 x 1.25 pF: VCMI back within 0.5 mV 10 ns after a reset
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads
@@ -149,13 +149,13 @@ cwvcmp  vcmp  VSS   5f
 .subckt ota_cmfb VSS OUTP OUTN VCM CMS CMA cmc vbref
 
 * sense capacitors
-xcsp    OUTP  cmc   sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcsn    OUTN  cmc   sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcsp    OUTP  cmc   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF sense, small load on the output in amplify
+xcsn    OUTN  cmc   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF sense, small load on the output in amplify
 
 * refresh capacitors, twice the sense units, so that a power-up error of
 * 0.8 V is gone within 20 cycles at slow
-xcrp    tp    bp    sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
-xcrn    tn    bn    sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
+xcrp    tp    bp    sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ twice the sense unit for fast power-up settling
+xcrn    tn    bn    sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ twice the sense unit for fast power-up settling
 
 * The refresh capacitors are charged in the amplify phase and shared in the
 * sampling phase, so only the sense capacitors load the outputs in amplify.
@@ -176,7 +176,7 @@ xdcn    cmc   CMA   cmc   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12
 * The common-mode loop crossed over near 80 MHz with 42 degrees at typical.
 * A fixed capacitor on cmc divides the sense capacitors down and moves the
 * crossover below the mirror pole.
-xccm    cmc   VSS   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xccm    cmc   VSS   sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF: common-mode crossover below the mirror pole
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads
