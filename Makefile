@@ -7,7 +7,7 @@ PYTHON ?= python3
 CONFIG := signoff/baos.toml
 CORNER ?= typical
 
-.PHONY: all test sim signoff pending clean
+.PHONY: all test sim design sources layout probe-offset signoff pending clean
 
 all: test signoff
 
@@ -19,6 +19,27 @@ test:
 sim:
 	@test -n "$(BENCH)" || { echo "give BENCH=name"; exit 2; }
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# block design bench with the kit from $PDK_ROOT, e.g. make design DESIGN=ota_gain
+design:
+	@test -n "$(DESIGN)" || { echo "give DESIGN=name"; exit 2; }
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 2; }
+	mkdir -p build/design
+	sed -e 's|@PDK_ROOT@|$(PDK_ROOT)|' -e 's|\.\./\.\./cells/|$(CURDIR)/cells/|' \
+	    benches/design/$(DESIGN).sp > build/design/$(DESIGN).sp
+	cd build/design && ngspice -b $(DESIGN).sp
+
+# PWL sources of the stage-pair benches (generated, committed)
+sources:
+	$(PYTHON) benches/bench_sources.py benches
+
+# stage-1 core layout into build/layout
+layout:
+	$(PYTHON) layout/mdac.py
+
+# the probe at x = 0 over five mismatch samples at typical; not part of CI
+probe-offset:
+	signoff sim $(CONFIG) probe --corner typical --samples 5 --at xin=0
 
 # whole sign-off; only SIGNOFF PASS is signed off
 signoff:

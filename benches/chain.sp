@@ -34,10 +34,11 @@ xdut vdda vddd 0 vinp vinn vcm refp refn ibias1 ibias2 clk rst_n test_en
 * Run
 * ----------------------------------------------------------------------------
 
-.tran 0.1n 5u 0 10n
+.tran 0.1n 4.2u 0 10n
 
 .control
-save v(vinp) v(vinn) v(refp) v(refn) v(resp) v(resn) v(d1h) v(d1l) v(d2h) v(d2l)
+save v(vinp) v(vinn) v(refp) v(refn) v(vcm) v(xdut.r1p) v(xdut.r1n) v(resp) v(resn)
++ v(d1h) v(d1l) v(d2h) v(d2l)
 run
 set wr_singlescale
 set wr_vecnames
@@ -48,7 +49,9 @@ let d1h = v(d1h)
 let d1l = v(d1l)
 let d2h = v(d2h)
 let d2l = v(d2l)
-wrdata chain.txt vin vref r2 d1h d1l d2h d2l
+let cm1 = (v(xdut.r1p) + v(xdut.r1n))/2 - v(vcm)
+let cm2 = (v(resp) + v(resn))/2 - v(vcm)
+wrdata chain.txt vin vref r2 d1h d1l d2h d2l cm1 cm2
 .endc
 
 .end

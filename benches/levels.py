@@ -10,10 +10,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure.fits import chain_error_pct, decisions, redundancy_misses, residue_error_pct  # noqa: E402
+from measure.fits import (chain_error_pct, decisions, ideal_decisions, outside_reference,  # noqa: E402
+                          redundancy_misses, residue_error_pct)
 from measure.waves import read_table, sample  # noqa: E402
 
-FIRST_CYCLE, LEVELS, PERIOD = 16, 33, 100e-9
+FIRST_CYCLE, LEVELS, PERIOD = 8, 33, 100e-9
 
 # Sampling times within the cycle of each level. The residue bench runs on
 # bench phases (stage 2 samples at 99 ns); the chain bench on clkgen, whose
@@ -24,26 +25,68 @@ TIMES = {
     "chain": {"vin": 45e-9, "d1": 80e-9, "d2": 130e-9, "r2": 149.5e-9},
 }
 
+# output common mode at the end of each phase of the residue bench
+PHASE_ENDS = {
+    "residue": {"cm1_sampling": ("cm1", 48.8e-9), "cm1_amplify": ("cm1", 98.8e-9)},
+    "chain": {"cm1_sampling": ("cm1", 49e-9), "cm1_amplify": ("cm1", 99e-9),
+              "cm2_amplify": ("cm2", 149e-9), "cm2_sampling": ("cm2", 99e-9)},
+}
+
+
+def residue(wave, start, half):
+    def at(name, offset):
+        return sample(wave["time"], wave[name], start + offset)
+
+    times = TIMES["residue"]
+    vin, vref = at("vin", times["vin"]), at("vref", times["vin"]).mean()
+    applied = ideal_decisions(vin, vref)
+    taken = decisions(at("d1h", times["d1"]) > half, at("d1l", times["d1"]) > half)
+    r1 = at("r1", times["r1"])
+    levels = slice(0, LEVELS)
+
+    # The bench drives the DAC with the ideal code; the comparators are the
+    # load, and their decisions are judged apart.
+    print(f"decision_mismatches = {int(np.sum(applied[levels] != taken[levels]))}")
+    print(f"redundancy_misses = {redundancy_misses(vin[levels], taken[levels], vref)}")
+    print(f"error_pct = {residue_error_pct(vin[levels], r1[levels], applied[levels], vref):.6f}")
+    print(f"full_scale_error_pct = {residue_error_pct(vin, r1, applied, vref):.6f}")
+    common_mode(at, "residue")
+
+
+def common_mode(at, figure):
+    worst = 0.0
+    for name, (column, offset) in PHASE_ENDS[figure].items():
+        value = np.max(np.abs(at(column, offset))) * 1e3
+        worst = max(worst, value)
+        print(f"{name}_mv = {value:.3f}")
+    print(f"output_cm_mv = {worst:.3f}")
+
+
+def chain(wave, start, half):
+    def at(name, offset):
+        return sample(wave["time"], wave[name], start + offset)
+
+    times = TIMES["chain"]
+    vin, vref = at("vin", times["vin"]), at("vref", times["vin"]).mean()
+    d1 = decisions(at("d1h", times["d1"]) > half, at("d1l", times["d1"]) > half)
+    d2 = decisions(at("d2h", times["d2"]) > half, at("d2l", times["d2"]) > half)
+    r2 = at("r2", times["r2"])
+    print(f"r2_beyond_vref = {outside_reference(vin, r2, vref)}")
+    print(f"error_pct = {chain_error_pct(vin, d1, d2, r2, vref):.6f}")
+    common_mode(at, "chain")
+
 
 def main(figure):
     folder = Path(os.environ["SIGNOFF_DIR"])
     half = float(os.environ["SIGNOFF_VDDD"]) / 2
-    times = TIMES[figure]
-    names = ["time", "vin", "vref", "d1h", "d1l"] + (["r1"] if figure == "residue" else ["r2", "d2h", "d2l"])
-    wave = read_table(folder / f"{figure}.txt", names)
-    start = (FIRST_CYCLE + np.arange(LEVELS)) * PERIOD
-
-    def at(name, offset):
-        return sample(wave["time"], wave[name], start + offset)
-
-    vin, vref = at("vin", times["vin"]), at("vref", times["vin"]).mean()
-    d1 = decisions(at("d1h", times["d1"]) > half, at("d1l", times["d1"]) > half)
     if figure == "residue":
-        print(f"redundancy_misses = {redundancy_misses(vin, d1, vref)}")
-        print(f"error_pct = {residue_error_pct(vin, at('r1', times['r1']), d1, vref):.6f}")
+        names = ["time", "vin", "vref", "r1", "d1h", "d1l", "cm1"]
+        start = (FIRST_CYCLE + np.arange(LEVELS + 2)) * PERIOD
+        residue(read_table(folder / "residue.txt", names), start, half)
     else:
-        d2 = decisions(at("d2h", times["d2"]) > half, at("d2l", times["d2"]) > half)
-        print(f"error_pct = {chain_error_pct(vin, d1, d2, at('r2', times['r2']), vref):.6f}")
+        names = ["time", "vin", "vref", "d1h", "d1l", "r2", "d2h", "d2l", "cm1", "cm2"]
+        start = (FIRST_CYCLE + np.arange(LEVELS)) * PERIOD
+        chain(read_table(folder / "chain.txt", names), start, half)
 
 
 if __name__ == "__main__":

@@ -2,11 +2,13 @@
 * pair.sp: stage 1 and stage 2 in pipeline mode on bench phases
 * ============================================================================
 
-* Each deck that includes this file gives the supplies vdda and vddd and the
-* inputs vinp and vinn. Bench phases with 0.2 ns edges stand in for clkgen:
-* phase 1 is high from 1.5 to 49.5 ns of each 100 ns cycle, its early copy
-* from 1 to 49 ns; phase 2 likewise 50 ns later. The stage-1 comparators
-* sample at the fall of early phase 1 and decide 0.8 ns later.
+* Each deck that includes this file gives the supplies vdda and vddd, the
+* inputs vinp and vinn, the CSEL pins, and stage 1 (stage1.sp in pipeline
+* mode), whose controls it takes from the phases below.
+* Bench phases with 0.2 ns edges stand in for clkgen: phase 1 is high from
+* 1.5 to 49.5 ns of each 100 ns cycle, its early copy from 1 to 49 ns, and
+* phase 2 likewise 50 ns later. The stage-1 comparators sample at the fall
+* of early phase 1 and decide 0.8 ns later.
 
 .include ../cells/mdac.sp
 .include ../cells/comparator.sp
@@ -32,27 +34,13 @@ rck1 ck1s ck1 100
 rck2 ck2s ck2 100
 vhi hi 0 {vddd}
 vlo lo 0 0
-vcs1 csel1 0 {cselp1*vddd}
-vcs0 csel0 0 {cselp0*vddd}
-
-* stage-1 DAC decode: A, B on L and C, D on H, in phase 2
-bdpab dpabs 0 v = v(p2)*u(v(d1l)-{vddd/2})
-bdnab dnabs 0 v = v(p2)*u({vddd/2}-v(d1l))
-bdpcd dpcds 0 v = v(p2)*u(v(d1h)-{vddd/2})
-bdncd dncds 0 v = v(p2)*u({vddd/2}-v(d1h))
-rdpab dpabs dpab 100
-rdnab dnabs dnab 100
-rdpcd dpcds dpcd 100
-rdncd dncds dncd 100
 
 * ----------------------------------------------------------------------------
-* Stages and sub-ADC comparators
+* Stage 2 and the sub-ADC comparators
 * ----------------------------------------------------------------------------
 
-*                                                           CMS CMA TOP OSH CFT CFI CFO INA INB INC IND DPA DPB DPC DPD DNA DNB DNC DND
-xs1 vdda vddd 0 vinp vinn r1p r1n refp refn vcm ibias1 csel1 csel0 p1 p2 p1e p1e hi p1 p2 p1 p1 p1 p1
-+ dpab dpab dpcd dpcd dnab dnab dncd dncd mdac
-xs2 vdda vddd 0 r1p r1n resp resn refp refn vcm ibias2 csel1 csel0 p2 p1 p2e p2e hi p2 p1 p2 p2 p2 p2
+*                                                           CMS CMA TOP CFT CFI CFO INA INB INC IND DPA DPB DPC DPD DNA DNB DNC DND
+xs2 vdda vddd 0 r1p r1n resp resn refp refn vcm ibias2 csel1 csel0 p2 p1 p2e hi p2 p1 p2 p2 p2 p2
 + p1 p1 lo lo lo lo p1 p1 mdac
 
 xc1h vddd 0 vinp vinn refp refn vcm p1e ck1 vddd 0 d1h d1hn comparator

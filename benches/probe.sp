@@ -40,25 +40,38 @@ xdut vdda vddd 0 vinp vinn vcm refp refn ibias1 ibias2 clk rst_n test_en
 
 .tran 0.1n 15.6u 0 10n
 
-* Floating Cf plates of stage 2 while it samples
-.meas tran cf2_top_min min v(xdut.xs2.ftp) from=1.7u to=15.6u
-.meas tran cf2_top_max max v(xdut.xs2.ftp) from=1.7u to=15.6u
-
 .control
-save v(clk) v(bit) v(test_on) v(xdut.top2) v(xdut.cft1) v(xdut.cfo1)
-+ v(xdut.dpa1) v(xdut.dna1) v(xdut.dpa2) v(xdut.dna2) v(xdut.xs2.ftp)
+save v(clk) v(bit) v(test_on) v(refp) v(refn) v(vcm) v(xdut.r1p) v(xdut.r1n) v(resp) v(resn) v(xdut.xs2.ftp)
++ v(xdut.top2) v(xdut.xs2.vcmi) v(xdut.cft1) v(xdut.xs1.vcmi)
++ v(xdut.xs1.xsw.xcfop.gate) v(xdut.xs1.xsw.dpab) v(xdut.dna1)
++ v(xdut.xs2.xsw.dpab) v(xdut.dna2)
 run
+
+* floating Cf plates of stage 2 while it samples
+meas tran cf2_top_min min v(xdut.xs2.ftp) from=1.7u to=15.6u
+meas tran cf2_top_max max v(xdut.xs2.ftp) from=1.7u to=15.6u
+
+* Gate drive of each switch that ends phase 2, at the device: gate less
+* the level it passes for an NMOS, REFP less the gate for the DAC PMOS. A
+* DAC line is the larger of its two devices' drives (max() in a let is the
+* largest value of a vector, so the elementwise form is written out).
 set wr_singlescale
 set wr_vecnames
 let clk = v(clk)
 let bit = v(bit)
 let test_on = v(test_on)
-let top2 = v(xdut.top2)
-let cft1 = v(xdut.cft1)
-let cfo1 = v(xdut.cfo1)
-let dac1 = v(xdut.dpa1) + v(xdut.dna1)
-let dac2 = v(xdut.dpa2) + v(xdut.dna2)
-wrdata probe.txt clk bit test_on top2 cft1 cfo1 dac1 dac2
+let top2 = v(xdut.top2) - v(xdut.xs2.vcmi)
+let cft1 = v(xdut.cft1) - v(xdut.xs1.vcmi)
+let cfo1 = v(xdut.xs1.xsw.xcfop.gate) - v(xdut.r1p)
+let n1 = v(xdut.dna1) - v(refn)
+let p1 = v(refp) - v(xdut.xs1.xsw.dpab)
+let dac1 = (n1 + p1 + abs(n1 - p1))/2
+let n2 = v(xdut.dna2) - v(refn)
+let p2 = v(refp) - v(xdut.xs2.xsw.dpab)
+let dac2 = (n2 + p2 + abs(n2 - p2))/2
+let cm1 = (v(xdut.r1p) + v(xdut.r1n))/2 - v(vcm)
+let cm2 = (v(resp) + v(resn))/2 - v(vcm)
+wrdata probe.txt clk bit test_on top2 cft1 cfo1 dac1 dac2 cm1 cm2
 .endc
 
 .end

@@ -14,14 +14,25 @@ BAOS residue: stage-1 transfer over 33 DC levels
 .include supplies.sp
 
 .include level_input.sp
+.include dac_residue.sp
 .include pair.sp
+.include stage1.sp
 
-* Phase 2 of cycle n ends when stage 2 samples at 99 ns.
-.tran 0.1n 5u 0 10n
+* Phase 2 of cycle n ends when stage 2 samples at 99 ns. The last level,
+* +FS, is sampled in cycle 42.
+.tran 0.1n 4.3u 0 10n
 
 .control
-save v(vinp) v(vinn) v(refp) v(refn) v(r1p) v(r1n) v(d1h) v(d1l)
+save v(vinp) v(vinn) v(refp) v(refn) v(vcm) v(r1p) v(r1n) v(d1h) v(d1l)
++ v(vdda) v(xs1.xota.xcore.tail)
 run
+
+* least headroom of the stage-1 input pair's tail over the levels
+let tail_vsd = v(vdda) - v(xs1.xota.xcore.tail)
+meas tran tail_least min tail_vsd from=0.8u to=4.3u
+let tail_vsd_mv = tail_least*1e3
+echo "tail_vsd_mv = $&tail_vsd_mv"
+
 set wr_singlescale
 set wr_vecnames
 let vin = v(vinp) - v(vinn)
@@ -29,7 +40,8 @@ let vref = v(refp) - v(refn)
 let r1 = v(r1p) - v(r1n)
 let d1h = v(d1h)
 let d1l = v(d1l)
-wrdata residue.txt vin vref r1 d1h d1l
+let cm1 = (v(r1p) + v(r1n))/2 - v(vcm)
+wrdata residue.txt vin vref r1 d1h d1l cm1
 .endc
 
 .end

@@ -17,10 +17,17 @@ vdda_ac vdda_ac 0 dc {vdd} pwl(0 0)
 vddd_ac vddd_ac 0 dc {vddd} pwl(0 0)
 von son 0 dc {vddd} pwl(0 0)
 voff soff 0 0
+vdcon dcon 0 dc 1 pwl(0 0)
 vsp csp1 0 dc {cselp1*vddd} pwl(0 0)
 vsp0 csp0 0 dc {cselp0*vddd} pwl(0 0)
 vst cst1 0 dc {cselt1*vddd} pwl(0 0)
 vst0 cst0 0 dc {cselt0*vddd} pwl(0 0)
+
+* Own references too: a loop-gain instance with its wells at 0 V would load
+* the shared ones through forward-biased junctions during the transient.
+vrefp_ac refp_ac 0 dc {vdd/2+0.4} pwl(0 0)
+vrefn_ac refn_ac 0 dc {vdd/2-0.4} pwl(0 0)
+vvcm_ac vcm_ac 0 dc {vdd/2} pwl(0 0)
 
 * ----------------------------------------------------------------------------
 * Operating stage pair: the voltages that the floating nodes take
@@ -30,7 +37,14 @@ vst0 cst0 0 dc {cselt0*vddd} pwl(0 0)
 * set the DC-only holds of the loop-gain instances below.
 rinp vcm vinp 100
 rinn vcm vinn 100
+vdpab dpabs 0 pulse(0 {vddd} 51.4n 0.2n 0.2n 47.8n 100n)
+rdpab dpabs dpab 100
+vdncd dncds 0 pulse(0 {vddd} 51.4n 0.2n 0.2n 47.8n 100n)
+rdncd dncds dncd 100
+vdnab dnab 0 0
+vdpcd dpcd 0 0
 .include pair.sp
+.include stage1.sp
 
 * DC-only holds: 1 GH is a short for the operating point and open above 1 Hz
 vhcmca1 hcmca1 0 {vdd/2}
@@ -52,9 +66,9 @@ vhsum   hsum   0 0.5
 * as the load. The replica's own Cf is isolated.
 vinj inj 0 dc 0 ac 1
 
-.subckt inject vcmi sump sumn inj
-bp sump 0 v = v(vcmi) + 0.5*v(inj)
-bn sumn 0 v = v(vcmi) - 0.5*v(inj)
+.subckt inject vcmi sump sumn inj dv
+bp sump 0 v = v(vcmi) + 0.5*(v(inj) + v(dv))
+bn sumn 0 v = v(vcmi) - 0.5*(v(inj) + v(dv))
 .ends inject
 
 .subckt hold node level
@@ -69,30 +83,49 @@ bservo src 0 v = v(level) + 10*((v(outp) + v(outn))/2 - v(vcm))
 lh node src 1g
 .ends cmhold
 
-* ---- A: stage 1, MDAC configuration (d = 0), pipeline CSEL
-*                                                      TOP OSH CFT CFI CFO INA INB INC IND DPA DPB DPC DPD DNA DNB DNC DND
-xa  vdda_ac vddd_ac 0 vcm vcm aop aon refp refn vcm iba csp1 csp0 soff son
-+ soff soff soff soff son soff soff soff soff son son soff soff soff soff son son mdac
-xar vdda_ac vddd_ac 0 vcm vcm arp arn refp refn vcm ibar csp1 csp0 soff son
-+ soff soff soff soff soff soff soff soff soff son son soff soff soff soff son son mdac
-xal vdda_ac vddd_ac 0 aop aon alp aln refp refn vcm ibal csp1 csp0 son soff
-+ son son son son soff son son son son soff soff soff soff soff soff soff soff mdac
-xac1 vddd_ac 0 aop aon refp refn vcm son soff vddd_ac 0 ac1p ac1n comparator
-xac2 vddd_ac 0 aop aon refp refn vcm son soff 0 0 ac2p ac2n comparator
+* Likewise a DC-only servo on the injected input holds the differential
+* output at the residue asked for, and 1 F keeps it still at AC. It sleeps
+* through the transient, where the instances are unpowered.
+.subckt dmhold node outp outn dcon
++ params: residue=0
+bservo src 0 v = v(dcon)*10*(v(outp) - v(outn) - residue)
+lh node src 1g
+ch node 0 1
+.ends dmhold
+
+* ---- A: stage 1, MDAC configuration (d = 0), pipeline CSEL, with its
+* outputs held at mid-scale and at both residue extremes, where the output
+* stage runs furthest from its quiescent point.
+.subckt mdac_loop vdda_ac vddd_ac refp_ac refn_ac vcm_ac csp1 csp0 son soff
++ inj hsum hcmca1 hcmcs2 hgate1 hgin dcon aop aon
++ params: residue=0
+*                                                      TOP CFT CFI CFO INA INB INC IND DPA DPB DPC DPD DNA DNB DNC DND
+xa vdda_ac vddd_ac 0 vcm_ac vcm_ac aop aon refp_ac refn_ac vcm_ac iba csp1 csp0 soff son
++ soff soff soff son soff soff soff soff son son soff soff soff soff son son mdac
+xar vdda_ac vddd_ac 0 vcm_ac vcm_ac arp arn refp_ac refn_ac vcm_ac ibar csp1 csp0 soff son
++ soff soff soff soff soff soff soff soff son son soff soff soff soff son son mdac
+xal vdda_ac vddd_ac 0 aop aon alp aln refp_ac refn_ac vcm_ac ibal csp1 csp0 son soff
++ son son son soff son son son son soff soff soff soff soff soff soff soff mdac
+xac1 vddd_ac 0 aop aon refp_ac refn_ac vcm_ac son soff vddd_ac 0 ac1p ac1n comparator
+xac2 vddd_ac 0 aop aon refp_ac refn_ac vcm_ac son soff 0 0 ac2p ac2n comparator
 cwaop aop 0 50f
 cwaon aon 0 50f
-xai xa.vcmi xa.sump xa.sumn inj inject
+iiba vdda_ac iba dc 10u pwl(0 0)
+iibar vdda_ac ibar dc 10u pwl(0 0)
+iibal vdda_ac ibal dc 10u pwl(0 0)
+xai xa.vcmi xa.sump xa.sumn inj dv inject
+xdv dv aop aon dcon dmhold residue={residue}
 vaj1 xa.ftp xar.sump 0
 vaj2 xa.ftn xar.sumn 0
 xha1 xa.ftp hsum hold
 xha2 xa.ftn hsum hold
 xha3 xar.ftp hsum hold
 xha4 xar.ftn hsum hold
-xha5 xar.fbp vcm hold
-xha6 xar.fbn vcm hold
-xha7 xa.xota.cmc aop aon hcmca1 vcm cmhold
-xha8 xar.xota.cmc arp arn hcmca1 vcm cmhold
-xha9 xal.xota.cmc alp aln hcmcs2 vcm cmhold
+xha5 xar.fbp vcm_ac hold
+xha6 xar.fbn vcm_ac hold
+xha7 xa.xota.cmc aop aon hcmca1 vcm_ac cmhold
+xha8 xar.xota.cmc arp arn hcmca1 vcm_ac cmhold
+xha9 xal.xota.cmc alp aln hcmcs2 vcm_ac cmhold
 xha10 xa.xsw.xcfop.gate hgate1 hold
 xha11 xa.xsw.xcfon.gate hgate1 hold
 xhxalinap xal.xsw.xinap.gate hgin hold
@@ -105,48 +138,65 @@ xhxalincn xal.xsw.xincn.gate hgin hold
 xhxalindn xal.xsw.xindn.gate hgin hold
 xhxalcfip xal.xsw.xcfip.gate hgin hold
 xhxalcfin xal.xsw.xcfin.gate hgin hold
+.nodeset v(aop)={vdd/2+residue/2}
+.nodeset v(aon)={vdd/2-residue/2}
+.nodeset v(arp)={vdd/2}
+.nodeset v(arn)={vdd/2}
+.nodeset v(alp)={vdd/2}
+.nodeset v(aln)={vdd/2}
+.nodeset v(xa.xota.cmc)={0.362*vdd}
+.nodeset v(xar.xota.cmc)={0.362*vdd}
+.nodeset v(xal.xota.cmc)={0.362*vdd}
+.ends mdac_loop
+
+xla vdda_ac vddd_ac refp_ac refn_ac vcm_ac csp1 csp0 son soff
++ inj hsum hcmca1 hcmcs2 hgate1 hgin dcon aop aon mdac_loop residue=0
+xlap vdda_ac vddd_ac refp_ac refn_ac vcm_ac csp1 csp0 son soff
++ inj hsum hcmca1 hcmcs2 hgate1 hgin dcon apop apon mdac_loop residue=0.8
+xlan vdda_ac vddd_ac refp_ac refn_ac vcm_ac csp1 csp0 son soff
++ inj hsum hcmca1 hcmcs2 hgate1 hgin dcon anop anon mdac_loop residue=-0.8
 
 * ---- B: stage 1, integrator configuration (y = +1), test CSEL
-xb  vdda_ac vddd_ac 0 vcm vcm bop bon refp refn vcm ibb cst1 cst0 soff son
-+ soff soff soff soff son soff soff soff soff son soff soff soff soff soff soff soff mdac
-xbr vdda_ac vddd_ac 0 vcm vcm brp brn refp refn vcm ibbr cst1 cst0 soff son
-+ soff soff soff soff soff soff soff soff soff son soff soff soff soff soff soff soff mdac
-xbl vdda_ac vddd_ac 0 bop bon blp bln refp refn vcm ibbl cst1 cst0 son soff
-+ son son soff soff soff son son son son soff soff soff soff soff soff soff soff mdac
-xbc1 vddd_ac 0 bop bon refp refn vcm son soff vddd_ac 0 bc1p bc1n comparator
-xbc2 vddd_ac 0 bop bon refp refn vcm son soff 0 0 bc2p bc2n comparator
+xb vdda_ac vddd_ac 0 vcm_ac vcm_ac bop bon refp_ac refn_ac vcm_ac ibb cst1 cst0 soff son
++ soff soff soff son soff soff soff soff son soff soff soff soff soff soff soff mdac
+xbr vdda_ac vddd_ac 0 vcm_ac vcm_ac brp brn refp_ac refn_ac vcm_ac ibbr cst1 cst0 soff son
++ soff soff soff soff soff soff soff soff son soff soff soff soff soff soff soff mdac
+xbl vdda_ac vddd_ac 0 bop bon blp bln refp_ac refn_ac vcm_ac ibbl cst1 cst0 son soff
++ son soff soff soff son son son son soff soff soff soff soff soff soff soff mdac
+xbc1 vddd_ac 0 bop bon refp_ac refn_ac vcm_ac son soff vddd_ac 0 bc1p bc1n comparator
+xbc2 vddd_ac 0 bop bon refp_ac refn_ac vcm_ac son soff 0 0 bc2p bc2n comparator
 cwbop bop 0 50f
 cwbon bon 0 50f
-xbi xb.vcmi xb.sump xb.sumn inj inject
+xbi xb.vcmi xb.sump xb.sumn inj 0 inject
 vbj1 xb.ftp xbr.sump 0
 vbj2 xb.ftn xbr.sumn 0
 xhb1 xb.ftp hsum hold
 xhb2 xb.ftn hsum hold
 xhb3 xbr.ftp hsum hold
 xhb4 xbr.ftn hsum hold
-xhb5 xbr.fbp vcm hold
-xhb6 xbr.fbn vcm hold
-xhb7 xb.xota.cmc bop bon hcmca1 vcm cmhold
-xhb8 xbr.xota.cmc brp brn hcmca1 vcm cmhold
-xhb9 xbl.xota.cmc blp bln hcmcs2 vcm cmhold
+xhb5 xbr.fbp vcm_ac hold
+xhb6 xbr.fbn vcm_ac hold
+xhb7 xb.xota.cmc bop bon hcmca1 vcm_ac cmhold
+xhb8 xbr.xota.cmc brp brn hcmca1 vcm_ac cmhold
+xhb9 xbl.xota.cmc blp bln hcmcs2 vcm_ac cmhold
 xhb10 xb.xsw.xcfop.gate hgate1 hold
 xhb11 xb.xsw.xcfon.gate hgate1 hold
 xhb12 xbl.ftp hsum hold
 xhb13 xbl.ftn hsum hold
-xhb14 xbl.fbp vcm hold
-xhb15 xbl.fbn vcm hold
-xhxbbp xb.bbp vcm hold
-xhxbbn xb.bbn vcm hold
-xhxbcp xb.bcp vcm hold
-xhxbcn xb.bcn vcm hold
-xhxbdp xb.bdp vcm hold
-xhxbdn xb.bdn vcm hold
-xhxbrbp xbr.bbp vcm hold
-xhxbrbn xbr.bbn vcm hold
-xhxbrcp xbr.bcp vcm hold
-xhxbrcn xbr.bcn vcm hold
-xhxbrdp xbr.bdp vcm hold
-xhxbrdn xbr.bdn vcm hold
+xhb14 xbl.fbp vcm_ac hold
+xhb15 xbl.fbn vcm_ac hold
+xhxbbp xb.bbp vcm_ac hold
+xhxbbn xb.bbn vcm_ac hold
+xhxbcp xb.bcp vcm_ac hold
+xhxbcn xb.bcn vcm_ac hold
+xhxbdp xb.bdp vcm_ac hold
+xhxbdn xb.bdn vcm_ac hold
+xhxbrbp xbr.bbp vcm_ac hold
+xhxbrbn xbr.bbn vcm_ac hold
+xhxbrcp xbr.bcp vcm_ac hold
+xhxbrcn xbr.bcn vcm_ac hold
+xhxbrdp xbr.bdp vcm_ac hold
+xhxbrdn xbr.bdn vcm_ac hold
 xhxblinap xbl.xsw.xinap.gate hgin hold
 xhxblinbp xbl.xsw.xinbp.gate hgin hold
 xhxblincp xbl.xsw.xincp.gate hgin hold
@@ -157,50 +207,50 @@ xhxblincn xbl.xsw.xincn.gate hgin hold
 xhxblindn xbl.xsw.xindn.gate hgin hold
 
 * ---- C: stage 2, MDAC configuration (d = 0), pipeline CSEL
-xc  vdda_ac vddd_ac 0 vcm vcm cop con refp refn vcm ibc csp1 csp0 soff son
-+ soff soff soff soff son soff soff soff soff son son soff soff soff soff son son mdac
-xcr vdda_ac vddd_ac 0 vcm vcm crp crn refp refn vcm ibcr csp1 csp0 soff son
-+ soff soff soff soff soff soff soff soff soff son son soff soff soff soff son son mdac
-xcl 0 vddd_ac cop con vcm backend_load
-xcc1 vddd_ac 0 cop con refp refn vcm son soff vddd_ac 0 cc1p cc1n comparator
-xcc2 vddd_ac 0 cop con refp refn vcm son soff 0 0 cc2p cc2n comparator
+xc vdda_ac vddd_ac 0 vcm_ac vcm_ac cop con refp_ac refn_ac vcm_ac ibc csp1 csp0 soff son
++ soff soff soff son soff soff soff soff son son soff soff soff soff son son mdac
+xcr vdda_ac vddd_ac 0 vcm_ac vcm_ac crp crn refp_ac refn_ac vcm_ac ibcr csp1 csp0 soff son
++ soff soff soff soff soff soff soff soff son son soff soff soff soff son son mdac
+xcl 0 vddd_ac cop con vcm_ac backend_load
+xcc1 vddd_ac 0 cop con refp_ac refn_ac vcm_ac son soff vddd_ac 0 cc1p cc1n comparator
+xcc2 vddd_ac 0 cop con refp_ac refn_ac vcm_ac son soff 0 0 cc2p cc2n comparator
 cwcop cop 0 30f
 cwcon con 0 30f
-xci xc.vcmi xc.sump xc.sumn inj inject
+xci xc.vcmi xc.sump xc.sumn inj 0 inject
 vcj1 xc.ftp xcr.sump 0
 vcj2 xc.ftn xcr.sumn 0
 xhc1 xc.ftp hsum hold
 xhc2 xc.ftn hsum hold
 xhc3 xcr.ftp hsum hold
 xhc4 xcr.ftn hsum hold
-xhc5 xcr.fbp vcm hold
-xhc6 xcr.fbn vcm hold
-xhc7 xc.xota.cmc cop con hcmca2 vcm cmhold
-xhc8 xcr.xota.cmc crp crn hcmca2 vcm cmhold
+xhc5 xcr.fbp vcm_ac hold
+xhc6 xcr.fbn vcm_ac hold
+xhc7 xc.xota.cmc cop con hcmca2 vcm_ac cmhold
+xhc8 xcr.xota.cmc crp crn hcmca2 vcm_ac cmhold
 xhc10 xc.xsw.xcfop.gate hgate2 hold
 xhc11 xc.xsw.xcfon.gate hgate2 hold
 
 * ---- D: stage 2, integrator configuration (y = +1), test CSEL
-xd  vdda_ac vddd_ac 0 vcm vcm dop don refp refn vcm ibd cst1 cst0 soff son
-+ soff soff soff soff son soff soff soff soff son son son soff soff soff soff son mdac
-xdr vdda_ac vddd_ac 0 vcm vcm drp drn refp refn vcm ibdr cst1 cst0 soff son
-+ soff soff soff soff soff soff soff soff soff son son son soff soff soff soff son mdac
-xdl 0 vddd_ac dop don vcm backend_load
-xdc1 vddd_ac 0 dop don refp refn vcm son soff vddd_ac vddd_ac dc1p dc1n comparator
-xdc2 vddd_ac 0 dop don refp refn vcm son soff 0 0 dc2p dc2n comparator
+xd vdda_ac vddd_ac 0 vcm_ac vcm_ac dop don refp_ac refn_ac vcm_ac ibd cst1 cst0 soff son
++ soff soff soff son soff soff soff soff son son son soff soff soff soff son mdac
+xdr vdda_ac vddd_ac 0 vcm_ac vcm_ac drp drn refp_ac refn_ac vcm_ac ibdr cst1 cst0 soff son
++ soff soff soff soff soff soff soff soff son son son soff soff soff soff son mdac
+xdl 0 vddd_ac dop don vcm_ac backend_load
+xdc1 vddd_ac 0 dop don refp_ac refn_ac vcm_ac son soff vddd_ac vddd_ac dc1p dc1n comparator
+xdc2 vddd_ac 0 dop don refp_ac refn_ac vcm_ac son soff 0 0 dc2p dc2n comparator
 cwdop dop 0 30f
 cwdon don 0 30f
-xdi xd.vcmi xd.sump xd.sumn inj inject
+xdi xd.vcmi xd.sump xd.sumn inj 0 inject
 vdj1 xd.ftp xdr.sump 0
 vdj2 xd.ftn xdr.sumn 0
 xhd1 xd.ftp hsum hold
 xhd2 xd.ftn hsum hold
 xhd3 xdr.ftp hsum hold
 xhd4 xdr.ftn hsum hold
-xhd5 xdr.fbp vcm hold
-xhd6 xdr.fbn vcm hold
-xhd7 xd.xota.cmc dop don hcmca2 vcm cmhold
-xhd8 xdr.xota.cmc drp drn hcmca2 vcm cmhold
+xhd5 xdr.fbp vcm_ac hold
+xhd6 xdr.fbn vcm_ac hold
+xhd7 xd.xota.cmc dop don hcmca2 vcm_ac cmhold
+xhd8 xdr.xota.cmc drp drn hcmca2 vcm_ac cmhold
 xhd10 xd.xsw.xcfop.gate hgate2 hold
 xhd11 xd.xsw.xcfon.gate hgate2 hold
 
@@ -210,16 +260,16 @@ xhd11 xd.xsw.xcfon.gate hgate2 hold
 * or the sampling-phase load (0.1 pF) with the refresh capacitors shared.
 vinjcm injcm 0 dc 0 ac 1
 
-.subckt cm_loop vdda vss vcm hold injcm cms cma csel1 csel0 ret
+.subckt cm_loop vdda vss vcm_ac hold injcm cms cma csel1 csel0 ret
 + params: cload=1p
 xcore vdda vss vi vi op on vi ib csel1 csel0 cin vb ota_core
 bservo sv0 0 v = v(hold) + 10*((v(op) + v(on))/2 - v(vcm))
 lservo sv0 sv 1g
 csv sv 0 1
 bin cin 0 v = v(sv) + v(injcm)
-xcmfb vss op on vcm cms cma ret vb ota_cmfb
+xcmfb vdda vss op on vcm_ac cms cma ret vb ota_cmfb
 xdummy vdda vss vd vd dp dn vd ibd csel1 csel0 ret vbd ota_core
-xret ret dp dn hold vcm cmhold
+xret ret dp dn hold vcm_ac cmhold
 ib vdda ib dc 10u pwl(0 0)
 ibd vdda ibd dc 10u pwl(0 0)
 cop op 0 {cload}
@@ -228,19 +278,13 @@ cdp dp 0 {cload}
 cdn dn 0 {cload}
 .ends cm_loop
 
-xe1 vdda_ac 0 vcm hcmca1 injcm soff son csp1 csp0 e1r cm_loop cload=2.14p
-xe2 vdda_ac 0 vcm hcmca2 injcm soff son csp1 csp0 e2r cm_loop cload=1.5p
-xe3 vdda_ac 0 vcm hcmcs1 injcm son soff csp1 csp0 e3r cm_loop cload=0.1p
+xe1 vdda_ac 0 vcm_ac hcmca1 injcm soff son csp1 csp0 e1r cm_loop cload=2.14p
+xe2 vdda_ac 0 vcm_ac hcmca2 injcm soff son csp1 csp0 e2r cm_loop cload=1.5p
+xe3 vdda_ac 0 vcm_ac hcmcs1 injcm son soff csp1 csp0 e3r cm_loop cload=0.1p
 
 * Starting guesses for the held operating point: outputs at VCM, cmc near
 * its transient level. Without them Newton can land on a solution with the
 * outputs near ground.
-.nodeset v(aop)={vdd/2}
-.nodeset v(aon)={vdd/2}
-.nodeset v(arp)={vdd/2}
-.nodeset v(arn)={vdd/2}
-.nodeset v(alp)={vdd/2}
-.nodeset v(aln)={vdd/2}
 .nodeset v(bop)={vdd/2}
 .nodeset v(bon)={vdd/2}
 .nodeset v(brp)={vdd/2}
@@ -267,9 +311,6 @@ xe3 vdda_ac 0 vcm hcmcs1 injcm son soff csp1 csp0 e3r cm_loop cload=0.1p
 .nodeset v(xe3.on)={vdd/2}
 .nodeset v(xe3.dp)={vdd/2}
 .nodeset v(xe3.dn)={vdd/2}
-.nodeset v(xa.xota.cmc)={0.362*vdd}
-.nodeset v(xar.xota.cmc)={0.362*vdd}
-.nodeset v(xal.xota.cmc)={0.362*vdd}
 .nodeset v(xb.xota.cmc)={0.362*vdd}
 .nodeset v(xbr.xota.cmc)={0.362*vdd}
 .nodeset v(xbl.xota.cmc)={0.362*vdd}
@@ -282,9 +323,6 @@ xe3 vdda_ac 0 vcm hcmcs1 injcm son soff csp1 csp0 e3r cm_loop cload=0.1p
 .nodeset v(e3r)={0.362*vdd}
 
 * bias currents of the loop-gain instances
-iiba vdda_ac iba dc 10u pwl(0 0)
-iibar vdda_ac ibar dc 10u pwl(0 0)
-iibal vdda_ac ibal dc 10u pwl(0 0)
 iibb vdda_ac ibb dc 10u pwl(0 0)
 iibbr vdda_ac ibbr dc 10u pwl(0 0)
 iibbl vdda_ac ibbl dc 10u pwl(0 0)
@@ -297,29 +335,38 @@ iibdr vdda_ac ibdr dc 10u pwl(0 0)
 * Run: transient for the holds, then the loop gains
 * ----------------------------------------------------------------------------
 
-* Cycle 19 on the bench phases, after the start-up at slow: phase 1 ends at
-* 1949 ns, phase 2 at 1999 ns.
-.tran 0.1n 2u 0 10n
+* Cycle 9 on the bench phases, after the start-up at slow: phase 1 ends at
+* 949 ns, phase 2 at 999 ns. Every source starts at 0 V, so the transient
+* starts from that state (uic): an operating point at time zero would have
+* to solve the unpowered loop-gain instances pulled by their starting
+* guesses, and does not converge.
+.tran 0.1n 1u 0 10n uic
 
 .control
 save v(xs1.xota.cmc) v(xs2.xota.cmc) v(xs1.xsw.xcfop.gate)
 + v(xs2.xsw.xcfop.gate) v(xs2.xsw.xinap.gate) v(xs1.sump)
-+ v(r1p) v(r1n) v(resp) v(resn) v(aop) v(aon) v(cop) v(con)
-+ v(xa.ftp) v(xa.ftn) v(xb.ftp) v(xb.ftn) v(xc.ftp) v(xc.ftn) v(xd.ftp) v(xd.ftn)
-+ v(e1r) v(e2r) v(e3r) v(xa.xota.cmc) v(xc.xota.cmc)
++ v(r1p) v(r1n) v(resp) v(resn)
++ v(xla.xa.ftp) v(xla.xa.ftn) v(xlap.xa.ftp) v(xlap.xa.ftn) v(xlan.xa.ftp) v(xlan.xa.ftn)
++ v(xb.ftp) v(xb.ftn) v(xc.ftp) v(xc.ftn) v(xd.ftp) v(xd.ftn) v(e1r) v(e2r) v(e3r)
 run
-meas tran cmca1 find v(xs1.xota.cmc) at=1998.8n
-meas tran cmca2 find v(xs2.xota.cmc) at=1948.8n
-meas tran cmcs2 find v(xs2.xota.cmc) at=1998.8n
-meas tran cmcs1 find v(xs1.xota.cmc) at=1948.8n
-meas tran gate1 find v(xs1.xsw.xcfop.gate) at=1998.8n
-meas tran gate2 find v(xs2.xsw.xcfop.gate) at=1948.8n
-meas tran gatein find v(xs2.xsw.xinap.gate) at=1998.8n
-meas tran vsum find v(xs1.sump) at=1998.8n
-meas tran cm1p find v(r1p) at=1998.8n
-meas tran cm1n find v(r1n) at=1998.8n
-meas tran cm2p find v(resp) at=1948.8n
-meas tran cm2n find v(resn) at=1948.8n
+
+* levels at the end of each phase of cycle 9
+meas tran cmca1 find v(xs1.xota.cmc) at=998.8n
+meas tran cmca2 find v(xs2.xota.cmc) at=948.8n
+meas tran cmcs2 find v(xs2.xota.cmc) at=998.8n
+meas tran cmcs1 find v(xs1.xota.cmc) at=948.8n
+meas tran gate1 find v(xs1.xsw.xcfop.gate) at=998.8n
+meas tran gate2 find v(xs2.xsw.xcfop.gate) at=948.8n
+meas tran gatein find v(xs2.xsw.xinap.gate) at=998.8n
+meas tran vsum find v(xs1.sump) at=998.8n
+meas tran r1pa find v(r1p) at=998.8n
+meas tran r1na find v(r1n) at=998.8n
+meas tran r1ps find v(r1p) at=948.8n
+meas tran r1ns find v(r1n) at=948.8n
+meas tran r2pa find v(resp) at=948.8n
+meas tran r2na find v(resn) at=948.8n
+meas tran r2ps find v(resp) at=998.8n
+meas tran r2ns find v(resn) at=998.8n
 alter vhcmca1 dc = cmca1
 alter vhcmca2 dc = cmca2
 alter vhcmcs2 dc = cmcs2
@@ -334,28 +381,77 @@ echo "gate_cfo1_v = $&gate1"
 echo "gate_cfo2_v = $&gate2"
 echo "gate_in_v = $&gatein"
 echo "summing_node_v = $&vsum"
-let tran_cm1 = (cm1p + cm1n)/2
-let tran_cm2 = (cm2p + cm2n)/2
-set tran_cm1 = "$&tran_cm1"
-set tran_cm2 = "$&tran_cm2"
-set cmc_a1 = "$&cmca1"
-set cmc_a2 = "$&cmca2"
-* Device bypass lets the operating point of the many held instances settle
-* on a false solution with the outputs near ground, so it is off from here.
-option bypass=0
+let cm1a = (r1pa + r1na)/2
+let cm1s = (r1ps + r1ns)/2
+let cm2a = (r2pa + r2na)/2
+let cm2s = (r2ps + r2ns)/2
+echo "tran_cm_stage1_v = $&cm1a"
+echo "tran_cm_stage2_v = $&cm2a"
+
 op
-let dr11_a = ((v(aop) + v(aon))/2 - $tran_cm1)*1e3
-let dr11_c = ((v(cop) + v(con))/2 - $tran_cm2)*1e3
-let dr11_cmc_a = (v(xa.xota.cmc) - $cmc_a1)*1e3
-let dr11_cmc_c = (v(xc.xota.cmc) - $cmc_a2)*1e3
-echo "op_cm_stage1_mv_from_tran = $&dr11_a"
-echo "op_cm_stage2_mv_from_tran = $&dr11_c"
-echo "op_cmc_stage1_mv_from_tran = $&dr11_cmc_a"
-echo "op_cmc_stage2_mv_from_tran = $&dr11_cmc_c"
+
+* every held instance against the transient it stands for
+let held = ((v(aop) + v(aon))/2 - cm1a)*1e3
+echo "held_cm_a_mv = $&held"
+let held = (v(xla.xa.xota.cmc) - cmca1)*1e3
+echo "held_cmc_a_mv = $&held"
+let held = ((v(xla.arp) + v(xla.arn))/2 - cm1a)*1e3
+echo "held_cm_ar_mv = $&held"
+let held = (v(xla.xar.xota.cmc) - cmca1)*1e3
+echo "held_cmc_ar_mv = $&held"
+let held = ((v(xla.alp) + v(xla.aln))/2 - cm2s)*1e3
+echo "held_cm_al_mv = $&held"
+let held = (v(xla.xal.xota.cmc) - cmcs2)*1e3
+echo "held_cmc_al_mv = $&held"
+let held = ((v(apop) + v(apon))/2 - cm1a)*1e3
+echo "held_cm_ap_mv = $&held"
+let held = (v(xlap.xa.xota.cmc) - cmca1)*1e3
+echo "held_cmc_ap_mv = $&held"
+let held = ((v(anop) + v(anon))/2 - cm1a)*1e3
+echo "held_cm_an_mv = $&held"
+let held = (v(xlan.xa.xota.cmc) - cmca1)*1e3
+echo "held_cmc_an_mv = $&held"
+let held = ((v(bop) + v(bon))/2 - cm1a)*1e3
+echo "held_cm_b_mv = $&held"
+let held = (v(xb.xota.cmc) - cmca1)*1e3
+echo "held_cmc_b_mv = $&held"
+let held = ((v(brp) + v(brn))/2 - cm1a)*1e3
+echo "held_cm_br_mv = $&held"
+let held = (v(xbr.xota.cmc) - cmca1)*1e3
+echo "held_cmc_br_mv = $&held"
+let held = ((v(blp) + v(bln))/2 - cm2s)*1e3
+echo "held_cm_bl_mv = $&held"
+let held = (v(xbl.xota.cmc) - cmcs2)*1e3
+echo "held_cmc_bl_mv = $&held"
+let held = ((v(cop) + v(con))/2 - cm2a)*1e3
+echo "held_cm_c_mv = $&held"
+let held = (v(xc.xota.cmc) - cmca2)*1e3
+echo "held_cmc_c_mv = $&held"
+let held = ((v(crp) + v(crn))/2 - cm2a)*1e3
+echo "held_cm_cr_mv = $&held"
+let held = (v(xcr.xota.cmc) - cmca2)*1e3
+echo "held_cmc_cr_mv = $&held"
+let held = ((v(dop) + v(don))/2 - cm2a)*1e3
+echo "held_cm_d_mv = $&held"
+let held = (v(xd.xota.cmc) - cmca2)*1e3
+echo "held_cmc_d_mv = $&held"
+let held = ((v(drp) + v(drn))/2 - cm2a)*1e3
+echo "held_cm_dr_mv = $&held"
+let held = (v(xdr.xota.cmc) - cmca2)*1e3
+echo "held_cmc_dr_mv = $&held"
+let held = ((v(xe1.op) + v(xe1.on))/2 - cm1a)*1e3
+echo "held_cm_e1_mv = $&held"
+let held = ((v(xe2.op) + v(xe2.on))/2 - cm2a)*1e3
+echo "held_cm_e2_mv = $&held"
+let held = ((v(xe3.op) + v(xe3.on))/2 - cm1s)*1e3
+echo "held_cm_e3_mv = $&held"
+
 ac dec 40 1k 5g
 set wr_singlescale
 set wr_vecnames
-let ta = -(v(xa.ftp) - v(xa.ftn))
+let ta = -(v(xla.xa.ftp) - v(xla.xa.ftn))
+let tap = -(v(xlap.xa.ftp) - v(xlap.xa.ftn))
+let tan = -(v(xlan.xa.ftp) - v(xlan.xa.ftn))
 let tb = -(v(xb.ftp) - v(xb.ftn))
 let tc = -(v(xc.ftp) - v(xc.ftn))
 let td = -(v(xd.ftp) - v(xd.ftn))
@@ -364,6 +460,10 @@ let te2 = -v(e2r)
 let te3 = -v(e3r)
 let ta_re = real(ta)
 let ta_im = imag(ta)
+let tap_re = real(tap)
+let tap_im = imag(tap)
+let tan_re = real(tan)
+let tan_im = imag(tan)
 let tb_re = real(tb)
 let tb_im = imag(tb)
 let tc_re = real(tc)
@@ -376,8 +476,8 @@ let te2_re = real(te2)
 let te2_im = imag(te2)
 let te3_re = real(te3)
 let te3_im = imag(te3)
-wrdata loopgain.txt ta_re ta_im tb_re tb_im tc_re tc_im td_re td_im
-+ te1_re te1_im te2_re te2_im te3_re te3_im
+wrdata loopgain.txt ta_re ta_im tap_re tap_im tan_re tan_im tb_re tb_im tc_re tc_im
++ td_re td_im te1_re te1_im te2_re te2_im te3_re te3_im
 .endc
 
 .end

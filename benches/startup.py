@@ -11,10 +11,11 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure.fits import decisions  # noqa: E402
-from measure.timing import settle_cycles  # noqa: E402
+from measure.timing import power_good, settle_cycles  # noqa: E402
 from measure.waves import crossings, read_table, sample  # noqa: E402
 
 PERIOD = 100e-9
+RESET_RELEASE = 300e-9
 TOLERANCE = 1.6e-3
 # A dead stage (bias off, outputs at a rail) can hold a constant residue.
 # Its final residue must also lie near the ideal one, and its output
@@ -29,7 +30,7 @@ def main():
     wave = read_table(folder / "startup.txt", ["time", "vdda", "vddd", "vin", "vref", "vcm", "r1", "r1cm", "d1h", "d1l"])
     time = wave["time"]
 
-    up = max(crossings(time, wave["vdda"], 0.9 * vdd, +1)[0], crossings(time, wave["vddd"], 0.9 * vddd, +1)[0])
+    up = power_good(time, [(wave["vdda"], 0.9 * vdd), (wave["vddd"], 0.9 * vddd)])
     ends = np.arange(np.ceil(up / PERIOD), np.floor(time[-1] / PERIOD)) * PERIOD + 99.5e-9
     ends = ends[ends < time[-1]]
     residue = sample(time, wave["r1"], ends)
@@ -51,8 +52,9 @@ def main():
 
     test = read_table(folder / "startup_test.txt", ["time", "clk", "bit", "test_on"])
     rises = crossings(test["time"], test["test_on"], vddd / 2, +1)
-    if rises.size:
-        print(f"test_on_after_reset_ns = {(rises[0] - 300e-9) * 1e9:.2f}")
+    if rises.size == 0:
+        raise ValueError("TEST_ON never rose with TEST_EN held high from power-up")
+    print(f"test_on_after_reset_ns = {(rises[0] - RESET_RELEASE) * 1e9:.2f}")
     toggles = sum(crossings(test["time"], test["bit"], vddd / 2, sign).size for sign in (+1, -1))
     print(f"test_bit_toggles = {toggles}")
 

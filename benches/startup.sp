@@ -17,10 +17,11 @@ BAOS startup: front end from 0 V supplies to a settled residue
 * Supplies from 0 V in 200 ns, reset released at 300 ns
 * ----------------------------------------------------------------------------
 
-vdda vddas 0 pwl(0 0 200n {vdd})
+.param ramp=200n
+vdda vddas 0 pwl(0 0 {ramp} {vdd})
 rvdda vddas vdda 0.5
 cvdda vdda 0 2n
-vddd vddds 0 pwl(0 0 200n {vddd})
+vddd vddds 0 pwl(0 0 {ramp} {vddd})
 rvddd vddds vddd 0.5
 cvddd vddd 0 2n
 
@@ -44,7 +45,7 @@ vcs0 csel0 0 {(test*cselt0+(1-test)*cselp0)*vddd}
 xdut vdda vddd 0 vinp vinn vcm refp refn ibias1 ibias2 clk rst_n test_en
 + csel1 csel0 resp resn d1h d1l d2h d2l d3h d3l bit test_on frontend
 
-.tran 0.1n 4u 0 10n
+.tran 0.1n 3u 0 10n
 
 .control
 save v(vdda) v(vddd) v(vinp) v(vinn) v(refp) v(refn) v(vcm) v(xdut.r1p) v(xdut.r1n)

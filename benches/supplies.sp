@@ -3,9 +3,10 @@
 * ============================================================================
 
 * Starting from 0 V leaves no latch at mid-rail after the operating point.
-vdda vddas 0 pwl(0 0 50n {vdd})
+.param ramp=50n
+vdda vddas 0 pwl(0 0 {ramp} {vdd})
 rvdda vddas vdda 0.5
 cvdda vdda 0 2n
-vddd vddds 0 pwl(0 0 50n {vddd})
+vddd vddds 0 pwl(0 0 {ramp} {vddd})
 rvddd vddds vddd 0.5
 cvddd vddd 0 2n

@@ -10,12 +10,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure.timing import largest_shift  # noqa: E402
+from measure.timing import largest_shift, worst_shift  # noqa: E402
 from measure.waves import read_table, sample  # noqa: E402
 
 PERIOD = 100e-9
 POSITIONS = (2, 13, 25, 37, 47.5)
-QUIET = np.arange(16, 20)
+QUIET = np.arange(8, 12)
 
 
 def main():
@@ -26,11 +26,10 @@ def main():
         return sample(wave["time"], wave["r1"], cycles * PERIOD + 98.8e-9)
 
     quiet = residue(QUIET)
-    shifts = []
-    for block, position in enumerate(POSITIONS):
-        shifts.append(largest_shift(quiet, residue(20 + 4 * block + np.arange(4))))
-        print(f"shift_{block}_mv = {shifts[-1] * 1e3:.5f}")
-    print(f"residue_shift_mv = {max(shifts) * 1e3:.5f}")
+    blocks = [residue(12 + 4 * block + np.arange(4)) for block in range(len(POSITIONS))]
+    for block, values in enumerate(blocks):
+        print(f"shift_{block}_mv = {largest_shift(quiet, values) * 1e3:.5f}")
+    print(f"residue_shift_mv = {worst_shift(quiet, blocks) * 1e3:.5f}")
 
 
 if __name__ == "__main__":

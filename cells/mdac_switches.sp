@@ -41,13 +41,6 @@ xmlh lift   gate  bottom VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12 as=0
 * gate discharge into the bottom plate
 xmgd gate   lift  bottom VSS  sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ off within 0.5 ns at slow
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-
-cwbottom bottom VSS 4f
-cwgate   gate   VSS 2f
-
 .ends bootstrap_switch
 
 * ----------------------------------------------------------------------------
@@ -55,12 +48,10 @@ cwgate   gate   VSS 2f
 * ----------------------------------------------------------------------------
 
 .subckt mdac_switches VDDD VSS INP INN OUTP OUTN SUMP SUMN VCMI FTP FTN FBP FBN
-+ BAP BBP BCP BDP BAN BBN BCN BDN REFP REFN TOP OSH CFT CFI CFO
++ BAP BBP BCP BDP BAN BBN BCN BDN REFP REFN TOP CFT CFI CFO
 + INA INB INC IND DPA DPB DPC DPD DNA DNB DNC DND
 
 * local inverters
-xmion oshb OSH VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ one small gate
-xmiop oshb OSH VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ balanced edges
 xman  dpab DPA VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ drives one DAC PMOS
 xmap  dpab DPA VDDD VDDD sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ balanced edges
 xmbn  dpbb DPB VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ same
@@ -81,10 +72,6 @@ xmhp  dndb DND VDDD VDDD sky130_fd_pr__pfet_01v8 w=1.3  l=0.15 ad=0.38 as=0.38 p
 * summing node reset
 xtopp SUMP TOP VCMI VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the sampling current of all eight units
 xtopn SUMN TOP VCMI VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as P
-
-* output short
-xoshn OUTP OSH  OUTN VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ only holds the idle outputs
-xoshp OUTP oshb OUTN VDDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ covers VCM at fast
 
 * feedback top plate
 xcftp FTP CFT SUMP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ inside the amplify loop, kept wide

@@ -17,13 +17,18 @@ xmpcp   vcp   vcp   VDDA  VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 p
 xmpcn   vcn   vbp   VDDA  VDDA sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58        $ 10 uA into the cascode reference
 xmncn   vcn   vcn   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ narrow diode sets the NMOS cascode gate
 
-* CMFB reference, a half first stage at a quarter of the current
-xmri    ri    vbp   VDDA  VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58        $ one tail finger
-xmrin   rs    VCMI  ri    ri   sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ one input finger
-xmrs    rs    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ one sink finger
-xmrc    q     vcn   rs    VSS  sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58     $ NMOS cascode over 4
-xmrk    q     vcp   rt    VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ PMOS cascode over 4
-xmrd    rt    q     VDDA  VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ one top finger, its gate is the balancing vcmp
+* CMFB reference, a half first stage at half the current
+xmri1   ri    vbp   VDDA  VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58        $ one tail finger
+xmri2   ri    vbp   VDDA  VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58        $ one tail finger
+xmrin1  rs    VCMI  ri    ri   sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ one input finger
+xmrin2  rs    VCMI  ri    ri   sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ one input finger
+xmrs1   rs    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ one sink finger
+xmrs2   rs    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ one sink finger
+xmrs3   rs    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ one sink finger
+xmrc    q     vcn   rs    VSS  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58       $ NMOS cascode over 2
+xmrk    q     vcp   rt    VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58       $ PMOS cascode over 2
+xmrd1   rt    q     VDDA  VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ one top finger, its gate is the balancing vcmp
+xmrd2   rt    q     VDDA  VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ one top finger
 xmrm    vbref q     VDDA  VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ one xmcd finger at the same drain voltage
 xmnrf   vbref vbref VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ one xmcm finger
 
@@ -36,7 +41,7 @@ xmpvx   vx    vbp   VDDA  VDDA sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 
 xmvxb   vx    vx    va    VSS  sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ wide replica of the follower
 xmvxa   va    va    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ near zero TC density
 xmfb    vy    vbp   VDDA  VDDA sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58        $ 20 uA follower bias, also the sourcing limit
-xmf1    vy    vx    VCMI  VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ dense follower, drops VCMI below va
+xmf1    vy    vx    VCMI  VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ dense follower, VCMI 0.44 V at slow keeps 0.32 V on the idle tail
 xmf2    VCMI  vy    VSS   VSS  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ shunt device, high Vt keeps xmf1 saturated
 
 * first stage
@@ -56,16 +61,20 @@ xmin1   fp    INN   tail  tail sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3
 xmin2   fp    INN   tail  tail sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ matched to xmip
 xmin3   fp    INN   tail  tail sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ matched to xmip
 xmin4   fp    INN   tail  tail sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ matched to xmip
-xmsn1   fn    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ 50 uA fold sink in four fingers
-xmsn2   fn    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ 50 uA fold sink in four fingers
-xmsn3   fn    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ 50 uA fold sink in four fingers
-xmsn4   fn    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ 50 uA fold sink in four fingers
+xmsn1   fn    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ 75 uA fold sink in six fingers, above the 60 uA tail
+xmsn2   fn    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ 75 uA fold sink in six fingers, above the 60 uA tail
+xmsn3   fn    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ 75 uA fold sink in six fingers, above the 60 uA tail
+xmsn4   fn    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ 75 uA fold sink in six fingers, above the 60 uA tail
+xmsn5   fn    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ 75 uA fold sink in six fingers, above the 60 uA tail
+xmsn6   fn    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ 75 uA fold sink in six fingers, above the 60 uA tail
 xmsp1   fp    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ matched to xmsn
 xmsp2   fp    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ matched to xmsn
 xmsp3   fp    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ matched to xmsn
 xmsp4   fp    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ matched to xmsn
-xmcn    o1n   vcn   fn    VSS  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58        $ NMOS cascode
-xmcp    o1p   vcn   fp    VSS  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58        $ matched to xmcn
+xmsp5   fp    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ matched to xmsn
+xmsp6   fp    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ matched to xmsn
+xmcn    o1n   vcn   fn    VSS  sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58        $ NMOS cascode, wide to keep the sinks saturated
+xmcp    o1p   vcn   fp    VSS  sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58        $ matched to xmcn
 xmkn    o1n   vcp   tn    VDDA sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58      $ PMOS cascode
 xmkp    o1p   vcp   tp    VDDA sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58      $ matched to xmkn
 xmqn1   tn    vcmp  VDDA  VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ top source in four fingers, set by the CMFB
@@ -110,35 +119,10 @@ xc1n1   s1n   OUTN  sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ with the fixed unit
 xc1n2   s1n   OUTN  sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ with the fixed unit 0.45 pF, code 10 for the integrator
 
 * VCMI decoupling
-xcd1    VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 16 x 1.25 pF: VCMI back within 0.5 mV 10 ns after a reset
-xcd2    VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 16 x 1.25 pF: VCMI back within 0.5 mV 10 ns after a reset
-xcd3    VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 16 x 1.25 pF: VCMI back within 0.5 mV 10 ns after a reset
-xcd4    VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 16 x 1.25 pF: VCMI back within 0.5 mV 10 ns after a reset
-xcd5    VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 16 x 1.25 pF: VCMI back within 0.5 mV 10 ns after a reset
-xcd6    VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 16 x 1.25 pF: VCMI back within 0.5 mV 10 ns after a reset
-xcd7    VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 16 x 1.25 pF: VCMI back within 0.5 mV 10 ns after a reset
-xcd8    VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 16 x 1.25 pF: VCMI back within 0.5 mV 10 ns after a reset
-xcd9    VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 16 x 1.25 pF: VCMI back within 0.5 mV 10 ns after a reset
-xcd10   VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 16 x 1.25 pF: VCMI back within 0.5 mV 10 ns after a reset
-xcd11   VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 16 x 1.25 pF: VCMI back within 0.5 mV 10 ns after a reset
-xcd12   VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 16 x 1.25 pF: VCMI back within 0.5 mV 10 ns after a reset
-xcd13   VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 16 x 1.25 pF: VCMI back within 0.5 mV 10 ns after a reset
-xcd14   VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 16 x 1.25 pF: VCMI back within 0.5 mV 10 ns after a reset
-xcd15   VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 16 x 1.25 pF: VCMI back within 0.5 mV 10 ns after a reset
-xcd16   VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 16 x 1.25 pF: VCMI back within 0.5 mV 10 ns after a reset
-
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-
-* Miller bank met3 plates (4 fF a unit) and output routing
-cwop    OUTP  VSS   40f
-cwon    OUTN  VSS   40f
-cwo1p   o1p   VSS   10f
-cwo1n   o1n   VSS   10f
-cwzp    zp    VSS   5f
-cwzn    zn    VSS   5f
-cwvcmp  vcmp  VSS   5f
+xcd1    VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 4 x 1.25 pF: the kick of a reset is common mode, and VCMI is up in 0.3 us
+xcd2    VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 4 x 1.25 pF: the kick of a reset is common mode, and VCMI is up in 0.3 us
+xcd3    VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 4 x 1.25 pF: the kick of a reset is common mode, and VCMI is up in 0.3 us
+xcd4    VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 4 x 1.25 pF: the kick of a reset is common mode, and VCMI is up in 0.3 us
 
 .ends ota_core
 
@@ -146,10 +130,10 @@ cwvcmp  vcmp  VSS   5f
 * Switched-capacitor CMFB
 * ----------------------------------------------------------------------------
 
-.subckt ota_cmfb VSS OUTP OUTN VCM CMS CMA cmc vbref
+.subckt ota_cmfb VDDA VSS OUTP OUTN VCM CMS CMA cmc vbref
 
 * sense capacitors
-xcsp    OUTP  cmc   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF sense, small load on the output in amplify
+xcsp    OUTP  cmc   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF sense, with the refresh unit 0.16 pF on the output in amplify
 xcsn    OUTN  cmc   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF sense, small load on the output in amplify
 
 * refresh capacitors, twice the sense units, so that a power-up error of
@@ -157,35 +141,41 @@ xcsn    OUTN  cmc   sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 fF sense, small load
 xcrp    tp    bp    sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ twice the sense unit for fast power-up settling
 xcrn    tn    bn    sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ twice the sense unit for fast power-up settling
 
-* The refresh capacitors are charged in the amplify phase and shared in the
-* sampling phase, so only the sense capacitors load the outputs in amplify.
-xsap    tp    CMA   VCM   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 50 fF only, weak drive at 0.81 V is enough
-xsbp    bp    CMA   vbref VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum charge injection
-xssp    tp    CMS   OUTP  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum junction on the output
-xscp    bp    CMS   cmc   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ twice the channel of xdcp
-xsan    tn    CMA   VCM   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xsap
-xsbn    bn    CMA   vbref VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xsbp
-xssn    tn    CMS   OUTN  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xssp
-xscn    bn    CMS   cmc   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xscp
+* local clock inverters for the PMOS halves
+xmisn   cmsb  CMS   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two small gates
+xmisp   cmsb  CMS   VDDA  VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ balanced edges
+xmian   cmab  CMA   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two small gates
+xmiap   cmab  CMA   VDDA  VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ balanced edges
 
-* Dummies on cmc take back the charge that xscp and xscn release when CMS
+* The refresh capacitors are charged to VCM less vbref in the sampling phase
+* and shared with the sense capacitors in the amplify phase. The stage's
+* outputs sit at the rails while it samples, so a refresh there would set the
+* common mode of that state and not of the amplify phase, where it counts.
+* The switches on VCM and on the outputs are transmission gates, because a
+* lone LVT NMOS stops passing near 0.88 V at the slow corner, and their two
+* halves carry about equal channel charge.
+xsap    tp    CMS   VCM   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ channel charge of xsapp
+xsapp   tp    cmsb  VCM   VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes VCM at slow
+xsbp    bp    CMS   vbref VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum charge injection
+xssp    tp    CMA   OUTP  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ channel charge of xsspp
+xsspp   tp    cmab  OUTP  VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes the upper output range
+xscp    bp    CMA   cmc   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ twice the channel of xdcp
+xsan    tn    CMS   VCM   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xsap
+xsanp   tn    cmsb  VCM   VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xsapp
+xsbn    bn    CMS   vbref VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xsbp
+xssn    tn    CMA   OUTN  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xssp
+xssnp   tn    cmab  OUTN  VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xsspp
+xscn    bn    CMA   cmc   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xscp
+
+* Dummies on cmc take back the charge that xscp and xscn release when CMA
 * falls, because the hold charge on cmc sets the output common mode.
-xdcp    cmc   CMA   cmc   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half the channel of xscp
-xdcn    cmc   CMA   cmc   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half the channel of xscn
+xdcp    cmc   CMS   cmc   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half the channel of xscp
+xdcn    cmc   CMS   cmc   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half the channel of xscn
 
 * The common-mode loop crossed over near 80 MHz with 42 degrees at typical.
 * A fixed capacitor on cmc divides the sense capacitors down and moves the
 * crossover below the mirror pole.
 xccm    cmc   VSS   sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF: common-mode crossover below the mirror pole
-
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-
-* met3 plates of the sense and refresh units
-cwcmc   cmc   VSS   4f
-cwbp    bp    VSS   2f
-cwbn    bn    VSS   2f
 
 .ends ota_cmfb
 
@@ -195,5 +185,5 @@ cwbn    bn    VSS   2f
 
 .subckt ota VDDA VSS INP INN OUTP OUTN VCM VCMI IBIAS CSEL1 CSEL0 CMS CMA
 xcore   VDDA VSS INP INN OUTP OUTN VCMI IBIAS CSEL1 CSEL0 cmc vbref ota_core
-xcmfb   VSS OUTP OUTN VCM CMS CMA cmc vbref ota_cmfb
+xcmfb   VDDA VSS OUTP OUTN VCM CMS CMA cmc vbref ota_cmfb
 .ends ota

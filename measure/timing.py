@@ -4,6 +4,8 @@
 
 import numpy as np
 
+from .waves import crossings
+
 
 def settle_cycles(values, tolerance, final=None):
     """Cycles until values stay within tolerance of final (the mean of the last three by default)."""
@@ -15,29 +17,57 @@ def settle_cycles(values, tolerance, final=None):
     return int(outside[-1] + 1) if outside.size else 0
 
 
-def _nearest(points, edges):
-    """For each point, the edge closest to it in time."""
-    points, edges = np.asarray(points, float), np.asarray(edges, float)
-    if points.size == 0 or edges.size == 0:
-        raise ValueError("no edges to compare")
-    return edges[np.argmin(np.abs(points[:, None] - edges[None, :]), axis=1)]
+def cycle_edges(edges, marks, window, required=True):
+    """The one edge within window of each mark (NaN where a cycle has none).
+
+    A cycle with two edges is an error (a glitch), and so is a missing edge
+    where one is required in every cycle.
+    """
+    edges, marks = np.asarray(edges, float), np.asarray(marks, float)
+    if marks.size == 0:
+        raise ValueError("no cycles to align the edges to")
+    aligned = np.full(marks.size, np.nan)
+    for index, mark in enumerate(marks):
+        inside = edges[np.abs(edges - mark) <= window]
+        if inside.size > 1:
+            raise ValueError(f"{inside.size} edges in the cycle at {mark:.4g} s")
+        if inside.size == 1:
+            aligned[index] = inside[0]
+        elif required:
+            raise ValueError(f"no edge in the cycle at {mark:.4g} s")
+    return aligned
 
 
 def order_margin(earlier, later):
-    """Least time from each later edge back to the nearest earlier edge.
+    """Least time from each cycle's earlier edge to its later edge; negative if the order broke."""
+    gaps = np.asarray(later, float) - np.asarray(earlier, float)
+    if not np.any(np.isfinite(gaps)):
+        raise ValueError("no cycle holds both edges")
+    return float(np.nanmin(gaps))
 
-    Edges of one phase end lie within a few ns of each other, against a
-    100 ns cycle, so the nearest edge is the one of the same phase end. A
-    negative margin means the order was broken.
+
+def power_good(time, supplies):
+    """The time at which the last of the supplies first rises through its level.
+
+    supplies holds (values, level) pairs.
     """
-    later = np.asarray(later, float)
-    return float(np.min(later - _nearest(later, earlier)))
+    latest = None
+    for values, level in supplies:
+        rises = crossings(time, values, level, +1)
+        if rises.size == 0:
+            raise ValueError(f"a supply never reaches {level:.3g} V")
+        latest = rises[0] if latest is None else max(latest, rises[0])
+    if latest is None:
+        raise ValueError("no supplies given")
+    return float(latest)
 
 
-def lead_margin(first, second):
-    """Least time from each first edge forward to the nearest second edge."""
-    first = np.asarray(first, float)
-    return float(np.min(_nearest(first, second) - first))
+def worst_shift(reference, blocks):
+    """Largest shift of any block of cycles from the mean of reference."""
+    shifts = [largest_shift(reference, block) for block in blocks]
+    if not shifts:
+        raise ValueError("no blocks to compare")
+    return max(shifts)
 
 
 def largest_shift(reference, values):

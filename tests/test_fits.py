@@ -5,7 +5,8 @@
 import numpy as np
 import pytest
 
-from measure.fits import chain_error_pct, decisions, redundancy_misses, residue_error_pct
+from measure.fits import (chain_error_pct, decisions, ideal_decisions, integrator_drift, outside_reference,
+                          redundancy_misses, residue_error_pct)
 
 VREF = 0.8
 
@@ -71,3 +72,57 @@ def test_mismatched_lengths_fail():
         residue_error_pct([0.1, 0.2], [0.2], [0, 0], VREF)
     with pytest.raises(ValueError):
         chain_error_pct([0.1], [0], [0], [0.1], VREF)
+
+
+def test_error_of_either_sign_is_found():
+    # one level 2 mV low or high; the largest error is the same in both cases
+    vin = np.linspace(-0.8, 0.8, 33)
+    d, vres = ideal(vin)
+    step = np.zeros(33)
+    step[5] = 0.002
+    expected = 0.002 * (1 - 1 / 33) / 1.6 * 100
+    assert residue_error_pct(vin, vres - step, d, VREF) == pytest.approx(expected, rel=1e-9)
+    assert residue_error_pct(vin, vres + step, d, VREF) == pytest.approx(expected, rel=1e-9)
+
+
+def test_chain_error_of_either_sign_is_found():
+    vin = np.linspace(-0.79, 0.79, 33)
+    d1, r1 = ideal(vin)
+    d2, r2 = ideal(r1)
+    step = np.zeros(33)
+    step[20] = 0.008
+    # r2 enters at a quarter of its size
+    expected = 0.002 * (1 - 1 / 33) / 1.6 * 100
+    assert chain_error_pct(vin, d1, d2, r2 - step, VREF) == pytest.approx(expected, rel=1e-9)
+    assert chain_error_pct(vin, d1, d2, r2 + step, VREF) == pytest.approx(expected, rel=1e-9)
+
+
+def test_ideal_decisions_at_the_quarter_thresholds():
+    vin = np.array([-0.2125, -0.1875, 0.0, 0.1875, 0.2125])
+    assert ideal_decisions(vin, VREF).tolist() == [-1, 0, 0, 0, 1]
+
+
+def test_residue_beyond_reference_is_counted_inside_full_scale_only():
+    vin = np.array([0.0, 0.5, 0.79, 0.81])
+    assert outside_reference(vin, np.array([0.1, 0.81, -0.805, 0.9]), VREF) == 2
+    assert outside_reference(vin, np.array([0.81, 0.1, 0.1, 0.9]), VREF) == 1
+    with pytest.raises(ValueError):
+        outside_reference(vin, np.array([0.1]), VREF)
+
+
+def test_integrator_drift_from_alternating_feedback():
+    # 0.2 V steps of -y/4 Vref and a drift of +0.5 mV a cycle, then of -0.5 mV
+    y = np.array([1, -1] * 4)
+    for drift in (0.5e-3, -0.5e-3):
+        states = 0.05 + drift * np.arange(8) - 0.2 * np.cumsum(y)
+        found, step = integrator_drift(states, y)
+        assert found == pytest.approx(drift, abs=1e-9)
+        assert step == pytest.approx(0.2, rel=1e-9)
+
+
+def test_integrator_drift_needs_known_decisions():
+    with pytest.raises(ValueError):
+        integrator_drift(np.zeros(8), np.ones(7))
+    # constant decisions cannot be told from a drift
+    with pytest.raises(ValueError, match="separate"):
+        integrator_drift(np.arange(8.0), np.ones(8))

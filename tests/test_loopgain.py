@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from measure.loopgain import phase_margin
+from measure.loopgain import phase_margin, worst_margin
 
 
 def two_pole(freq, dc, p1, p2):
@@ -34,8 +34,25 @@ def test_second_pole_at_crossover_gives_45_degrees():
 
 def test_inverted_gain_is_not_a_margin():
     freq = np.logspace(0, 9, 400)
-    pm, _ = phase_margin(freq, -two_pole(freq, 1e4, 1e3, 1e15))
-    assert pm == pytest.approx(-90, abs=0.5) or pm == pytest.approx(270, abs=0.5)
+    with pytest.raises(ValueError, match="wrong sign"):
+        phase_margin(freq, -two_pole(freq, 1e4, 1e3, 1e15))
+    # a loop that is negative at low frequency stays refused with a second pole
+    with pytest.raises(ValueError, match="wrong sign"):
+        phase_margin(freq, -two_pole(freq, 1e4, 1e3, 1e7))
+
+
+def test_crossover_between_points_is_interpolated():
+    # five points a decade put the crossover of a 45 degree loop between two
+    # points whose phases differ by about 10 degrees
+    freq = np.logspace(0, 9, 46)
+    gain = two_pole(freq, 1e4, 1e3, 1e7)
+    fine = np.logspace(0, 9, 200001)
+    exact, _ = phase_margin(fine, two_pole(fine, 1e4, 1e3, 1e7))
+    pm, fc = phase_margin(freq, gain)
+    assert pm == pytest.approx(exact, abs=0.6)
+    k = np.nonzero(np.abs(gain) <= 1)[0][0]
+    for index in (k - 1, k):
+        assert abs(180 + np.degrees(np.angle(gain[index])) - exact) > 2
 
 
 def test_no_crossing_fails():
@@ -53,3 +70,10 @@ def test_low_gain_fails():
 def test_bad_sweep_fails():
     with pytest.raises(ValueError):
         phase_margin([1, 1, 2], [10, 5, 0.5])
+
+
+def test_worst_margin_in_either_order():
+    assert worst_margin({"c": 61.0, "d": 72.0}, ["c", "d"]) == 61.0
+    assert worst_margin({"c": 72.0, "d": 61.0}, ["c", "d"]) == 61.0
+    with pytest.raises(ValueError, match="e2"):
+        worst_margin({"e1": 50.0}, ["e1", "e2"])

@@ -14,7 +14,7 @@ def test_reads_named_columns():
     assert table["v(bit)"].tolist() == [0.0, 0.0, 1.8, 1.8, 0.0]
 
 
-@pytest.mark.parametrize("name", ["wave_garbled.txt", "wave_short_row.txt", "no_such_file.txt"])
+@pytest.mark.parametrize("name", ["wave_garbled.txt", "wave_short_row.txt", "wave_not_rising.txt", "no_such_file.txt"])
 def test_bad_tables_fail(name):
     with pytest.raises(WaveError):
         read_table(CASES / name, ["time", "v(clk)"])

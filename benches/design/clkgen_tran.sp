@@ -3,7 +3,7 @@ clkgen testbench: phases, mode gating and DAC decode
 * clkgen_tran.sp: clkgen timing, modes and decode in one transient
 * ============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../cells/clkgen.sp
 .temp 27
 .param vdd=1.8
@@ -51,7 +51,7 @@ xclk VDDD VSS CLK RST_N TEST_EN D1H D1L D2H D2L Q3
 + clkgen
 
 * Gate charge of each load from a 0 to VDDD step at typical, plus 20 fF of
-* wire: bootstrapped switch 4.9 fF, TOP or CFT device 4.2 fF, OSH 1.9 fF,
+* wire: bootstrapped switch 4.9 fF, TOP or CFT device 4.2 fF,
 * DAC control 4.4 fF, CMFB switch 0.4 fF, comparator TRK 3.3 fF, CK 1.5 fF
 * and THZ 6.1 fF.
 cltop1    TOP1    VSS 30f

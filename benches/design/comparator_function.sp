@@ -4,7 +4,7 @@ comparator_function: decisions of the three threshold settings over one sequence
 * comparator_function.sp: comparator decisions at the three thresholds
 * ============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../cells/comparator.sp
 .temp 27
 

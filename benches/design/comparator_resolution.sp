@@ -4,7 +4,7 @@ comparator_resolution: decision time for 5 mV of overdrive around two thresholds
 * comparator_resolution.sp: comparator decision time at small overdrive
 * ============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../cells/comparator.sp
 .temp 27
 

@@ -4,7 +4,7 @@ comparator_threshold: trip points at +Vref/4, -Vref/4 and zero by bisection
 * comparator_threshold.sp: comparator trip points by bisection
 * ============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../cells/comparator.sp
 .temp 27
 

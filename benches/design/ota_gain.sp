@@ -3,7 +3,7 @@ OTA incremental gain and output swing
 * ota_gain.sp: OTA incremental gain across the output range
 * ============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vdd = 1.8
 .include ../../cells/ota.sp

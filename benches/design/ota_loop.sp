@@ -3,7 +3,7 @@ OTA differential loop gain in the MDAC and integrator configurations
 * ota_loop.sp: differential loop gain and phase margin
 * ============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vdd = 1.8
 

@@ -3,7 +3,7 @@ OTA power-up, CMFB settling and supply current in the MDAC loop
 * ota_startup.sp: power-up, CMFB settling and supply current
 * ============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vdd = 1.8
 .param tclk = 100n  tedge = 150p  tgap = 1n

@@ -3,7 +3,7 @@ OTA VCMI recovery after the summing-node reset
 * ota_vcmi.sp: VCMI recovery after the summing-node reset
 * ============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vdd = 1.8
 .param tedge = 150p

@@ -4,7 +4,7 @@ switches_ron: on-resistance of CFO, IN and the DAC switches over their signal ra
 * switches_ron.sp: switch on-resistance, quasi-static sweep
 * ============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+.lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice ss
 .include ../../cells/mdac_switches.sp
 .temp -40
 
@@ -60,7 +60,7 @@ idnc 0 bcp {itest}
 * ----------------------------------------------------------------------------
 
 xsw vddd 0 inp inn outp outn sump sumn vcmi ftp ftn fbp fbn
-+ bap bbp bcp bdp ban bbn bcn bdn refp refn low low low low cfo
++ bap bbp bcp bdp ban bbn bcn bdn refp refn low low low cfo
 + ina low low low low dpb low low low low dnc low mdac_switches
 rinn inn vcmi 1k
 rout outn vcmi 1k

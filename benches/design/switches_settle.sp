@@ -4,7 +4,7 @@ switches_settle: sampling settling of IN and CFI and the charge step of the DAC
 * switches_settle.sp: switch array on its capacitor array, one cycle
 * ============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../cells/mdac_switches.sp
 .include ../../cells/mdac_caps.sp
 .temp 27
@@ -58,7 +58,7 @@ vlo  low 0 0
 * ----------------------------------------------------------------------------
 
 xsw vddd 0 inp inn outp outn sump sumn vcmi ftp ftn fbp fbn
-+ bap bbp bcp bdp ban bbn bcn bdn refp refn top low cft smp cfo
++ bap bbp bcp bdp ban bbn bcn bdn refp refn top cft smp cfo
 + smp smp smp smp dac dac dac dac low low low low mdac_switches
 xcap 0 sump sumn ftp ftn fbp fbn bap bbp bcp bdp ban bbn bcn bdn mdac_caps
 

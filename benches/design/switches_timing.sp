@@ -4,7 +4,7 @@ switches_timing: turn-on and turn-off of the bootstrapped switch at three inputs
 * switches_timing.sp: bootstrapped switch edges and gate drive
 * ============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../cells/mdac_switches.sp
 .temp 27
 
