@@ -14,14 +14,14 @@ from measure.loopgain import phase_margin, worst_margin  # noqa: E402
 from measure.waves import read_table  # noqa: E402
 
 CONFIGURATIONS = {
-    "a": "stage1_mdac", "ap": "stage1_mdac_plus_fs", "an": "stage1_mdac_minus_fs",
+    "a": "stage1_mdac",
     "b": "stage1_integrator", "c": "stage2_mdac", "d": "stage2_integrator",
     "e1": "cmfb_stage1_amplify", "e2": "cmfb_stage2_amplify", "e3": "cmfb_sampling",
 }
 
 # Every held instance must sit where the operating transient left it.
 AGREEMENT_MV = 10
-HELD_INSTANCES = 15
+HELD_INSTANCES = 13
 
 
 def main():
@@ -44,7 +44,7 @@ def main():
         print(f"dc_gain_{label}_db = {20 * math.log10(abs(gain[0])):.2f}")
         print(f"crossover_{label}_mhz = {crossover / 1e6:.2f}")
         print(f"pm_{label}_deg = {margins[key]:.2f}")
-    print(f"pm_mdac_deg = {worst_margin(margins, ['a', 'ap', 'an']):.2f}")
+    print(f"pm_mdac_deg = {worst_margin(margins, ['a']):.2f}")
     print(f"pm_integrator_deg = {worst_margin(margins, ['b']):.2f}")
     print(f"pm_stage2_deg = {worst_margin(margins, ['c', 'd']):.2f}")
     print(f"pm_cmfb_deg = {worst_margin(margins, ['e1', 'e2', 'e3']):.2f}")

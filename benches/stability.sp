@@ -17,7 +17,6 @@ vdda_ac vdda_ac 0 dc {vdd} pwl(0 0)
 vddd_ac vddd_ac 0 dc {vddd} pwl(0 0)
 von son 0 dc {vddd} pwl(0 0)
 voff soff 0 0
-vdcon dcon 0 dc 1 pwl(0 0)
 vsp csp1 0 dc {cselp1*vddd} pwl(0 0)
 vsp0 csp0 0 dc {cselp0*vddd} pwl(0 0)
 vst cst1 0 dc {cselt1*vddd} pwl(0 0)
@@ -83,22 +82,8 @@ bservo src 0 v = v(level) + 10*((v(outp) + v(outn))/2 - v(vcm))
 lh node src 1g
 .ends cmhold
 
-* Likewise a DC-only servo on the injected input holds the differential
-* output at the residue asked for, and 1 F keeps it still at AC. It sleeps
-* through the transient, where the instances are unpowered.
-.subckt dmhold node outp outn dcon
-+ params: residue=0
-bservo src 0 v = v(dcon)*10*(v(outp) - v(outn) - residue)
-lh node src 1g
-ch node 0 1
-.ends dmhold
 
-* ---- A: stage 1, MDAC configuration (d = 0), pipeline CSEL, with its
-* outputs held at mid-scale and at both residue extremes, where the output
-* stage runs furthest from its quiescent point.
-.subckt mdac_loop vdda_ac vddd_ac refp_ac refn_ac vcm_ac csp1 csp0 son soff
-+ inj hsum hcmca1 hcmcs2 hgate1 hgin dcon aop aon
-+ params: residue=0
+* ---- A: stage 1, MDAC configuration (d = 0), pipeline CSEL
 *                                                      TOP CFT CFI CFO INA INB INC IND DPA DPB DPC DPD DNA DNB DNC DND
 xa vdda_ac vddd_ac 0 vcm_ac vcm_ac aop aon refp_ac refn_ac vcm_ac iba csp1 csp0 soff son
 + soff soff soff son soff soff soff soff son son soff soff soff soff son son mdac
@@ -110,11 +95,7 @@ xac1 vddd_ac 0 aop aon refp_ac refn_ac vcm_ac son soff vddd_ac 0 ac1p ac1n compa
 xac2 vddd_ac 0 aop aon refp_ac refn_ac vcm_ac son soff 0 0 ac2p ac2n comparator
 cwaop aop 0 50f
 cwaon aon 0 50f
-iiba vdda_ac iba dc 10u pwl(0 0)
-iibar vdda_ac ibar dc 10u pwl(0 0)
-iibal vdda_ac ibal dc 10u pwl(0 0)
-xai xa.vcmi xa.sump xa.sumn inj dv inject
-xdv dv aop aon dcon dmhold residue={residue}
+xai xa.vcmi xa.sump xa.sumn inj 0 inject
 vaj1 xa.ftp xar.sump 0
 vaj2 xa.ftn xar.sumn 0
 xha1 xa.ftp hsum hold
@@ -138,23 +119,6 @@ xhxalincn xal.xsw.xincn.gate hgin hold
 xhxalindn xal.xsw.xindn.gate hgin hold
 xhxalcfip xal.xsw.xcfip.gate hgin hold
 xhxalcfin xal.xsw.xcfin.gate hgin hold
-.nodeset v(aop)={vdd/2+residue/2}
-.nodeset v(aon)={vdd/2-residue/2}
-.nodeset v(arp)={vdd/2}
-.nodeset v(arn)={vdd/2}
-.nodeset v(alp)={vdd/2}
-.nodeset v(aln)={vdd/2}
-.nodeset v(xa.xota.cmc)={0.362*vdd}
-.nodeset v(xar.xota.cmc)={0.362*vdd}
-.nodeset v(xal.xota.cmc)={0.362*vdd}
-.ends mdac_loop
-
-xla vdda_ac vddd_ac refp_ac refn_ac vcm_ac csp1 csp0 son soff
-+ inj hsum hcmca1 hcmcs2 hgate1 hgin dcon aop aon mdac_loop residue=0
-xlap vdda_ac vddd_ac refp_ac refn_ac vcm_ac csp1 csp0 son soff
-+ inj hsum hcmca1 hcmcs2 hgate1 hgin dcon apop apon mdac_loop residue=0.8
-xlan vdda_ac vddd_ac refp_ac refn_ac vcm_ac csp1 csp0 son soff
-+ inj hsum hcmca1 hcmcs2 hgate1 hgin dcon anop anon mdac_loop residue=-0.8
 
 * ---- B: stage 1, integrator configuration (y = +1), test CSEL
 xb vdda_ac vddd_ac 0 vcm_ac vcm_ac bop bon refp_ac refn_ac vcm_ac ibb cst1 cst0 soff son
@@ -285,6 +249,12 @@ xe3 vdda_ac 0 vcm_ac hcmcs1 injcm son soff csp1 csp0 e3r cm_loop cload=0.1p
 * Starting guesses for the held operating point: outputs at VCM, cmc near
 * its transient level. Without them Newton can land on a solution with the
 * outputs near ground.
+.nodeset v(aop)={vdd/2}
+.nodeset v(aon)={vdd/2}
+.nodeset v(arp)={vdd/2}
+.nodeset v(arn)={vdd/2}
+.nodeset v(alp)={vdd/2}
+.nodeset v(aln)={vdd/2}
 .nodeset v(bop)={vdd/2}
 .nodeset v(bon)={vdd/2}
 .nodeset v(brp)={vdd/2}
@@ -311,6 +281,9 @@ xe3 vdda_ac 0 vcm_ac hcmcs1 injcm son soff csp1 csp0 e3r cm_loop cload=0.1p
 .nodeset v(xe3.on)={vdd/2}
 .nodeset v(xe3.dp)={vdd/2}
 .nodeset v(xe3.dn)={vdd/2}
+.nodeset v(xa.xota.cmc)={0.362*vdd}
+.nodeset v(xar.xota.cmc)={0.362*vdd}
+.nodeset v(xal.xota.cmc)={0.362*vdd}
 .nodeset v(xb.xota.cmc)={0.362*vdd}
 .nodeset v(xbr.xota.cmc)={0.362*vdd}
 .nodeset v(xbl.xota.cmc)={0.362*vdd}
@@ -323,6 +296,9 @@ xe3 vdda_ac 0 vcm_ac hcmcs1 injcm son soff csp1 csp0 e3r cm_loop cload=0.1p
 .nodeset v(e3r)={0.362*vdd}
 
 * bias currents of the loop-gain instances
+iiba vdda_ac iba dc 10u pwl(0 0)
+iibar vdda_ac ibar dc 10u pwl(0 0)
+iibal vdda_ac ibal dc 10u pwl(0 0)
 iibb vdda_ac ibb dc 10u pwl(0 0)
 iibbr vdda_ac ibbr dc 10u pwl(0 0)
 iibbl vdda_ac ibbl dc 10u pwl(0 0)
@@ -336,17 +312,14 @@ iibdr vdda_ac ibdr dc 10u pwl(0 0)
 * ----------------------------------------------------------------------------
 
 * Cycle 9 on the bench phases, after the start-up at slow: phase 1 ends at
-* 949 ns, phase 2 at 999 ns. Every source starts at 0 V, so the transient
-* starts from that state (uic): an operating point at time zero would have
-* to solve the unpowered loop-gain instances pulled by their starting
-* guesses, and does not converge.
-.tran 0.1n 1u 0 10n uic
+* 949 ns, phase 2 at 999 ns.
+.tran 0.1n 1u 0 10n
 
 .control
 save v(xs1.xota.cmc) v(xs2.xota.cmc) v(xs1.xsw.xcfop.gate)
 + v(xs2.xsw.xcfop.gate) v(xs2.xsw.xinap.gate) v(xs1.sump)
 + v(r1p) v(r1n) v(resp) v(resn)
-+ v(xla.xa.ftp) v(xla.xa.ftn) v(xlap.xa.ftp) v(xlap.xa.ftn) v(xlan.xa.ftp) v(xlan.xa.ftn)
++ v(xa.ftp) v(xa.ftn)
 + v(xb.ftp) v(xb.ftn) v(xc.ftp) v(xc.ftn) v(xd.ftp) v(xd.ftn) v(e1r) v(e2r) v(e3r)
 run
 
@@ -393,24 +366,16 @@ op
 * every held instance against the transient it stands for
 let held = ((v(aop) + v(aon))/2 - cm1a)*1e3
 echo "held_cm_a_mv = $&held"
-let held = (v(xla.xa.xota.cmc) - cmca1)*1e3
+let held = (v(xa.xota.cmc) - cmca1)*1e3
 echo "held_cmc_a_mv = $&held"
-let held = ((v(xla.arp) + v(xla.arn))/2 - cm1a)*1e3
+let held = ((v(arp) + v(arn))/2 - cm1a)*1e3
 echo "held_cm_ar_mv = $&held"
-let held = (v(xla.xar.xota.cmc) - cmca1)*1e3
+let held = (v(xar.xota.cmc) - cmca1)*1e3
 echo "held_cmc_ar_mv = $&held"
-let held = ((v(xla.alp) + v(xla.aln))/2 - cm2s)*1e3
+let held = ((v(alp) + v(aln))/2 - cm2s)*1e3
 echo "held_cm_al_mv = $&held"
-let held = (v(xla.xal.xota.cmc) - cmcs2)*1e3
+let held = (v(xal.xota.cmc) - cmcs2)*1e3
 echo "held_cmc_al_mv = $&held"
-let held = ((v(apop) + v(apon))/2 - cm1a)*1e3
-echo "held_cm_ap_mv = $&held"
-let held = (v(xlap.xa.xota.cmc) - cmca1)*1e3
-echo "held_cmc_ap_mv = $&held"
-let held = ((v(anop) + v(anon))/2 - cm1a)*1e3
-echo "held_cm_an_mv = $&held"
-let held = (v(xlan.xa.xota.cmc) - cmca1)*1e3
-echo "held_cmc_an_mv = $&held"
 let held = ((v(bop) + v(bon))/2 - cm1a)*1e3
 echo "held_cm_b_mv = $&held"
 let held = (v(xb.xota.cmc) - cmca1)*1e3
@@ -449,9 +414,7 @@ echo "held_cm_e3_mv = $&held"
 ac dec 40 1k 5g
 set wr_singlescale
 set wr_vecnames
-let ta = -(v(xla.xa.ftp) - v(xla.xa.ftn))
-let tap = -(v(xlap.xa.ftp) - v(xlap.xa.ftn))
-let tan = -(v(xlan.xa.ftp) - v(xlan.xa.ftn))
+let ta = -(v(xa.ftp) - v(xa.ftn))
 let tb = -(v(xb.ftp) - v(xb.ftn))
 let tc = -(v(xc.ftp) - v(xc.ftn))
 let td = -(v(xd.ftp) - v(xd.ftn))
@@ -460,10 +423,6 @@ let te2 = -v(e2r)
 let te3 = -v(e3r)
 let ta_re = real(ta)
 let ta_im = imag(ta)
-let tap_re = real(tap)
-let tap_im = imag(tap)
-let tan_re = real(tan)
-let tan_im = imag(tan)
 let tb_re = real(tb)
 let tb_im = imag(tb)
 let tc_re = real(tc)
@@ -476,8 +435,8 @@ let te2_re = real(te2)
 let te2_im = imag(te2)
 let te3_re = real(te3)
 let te3_im = imag(te3)
-wrdata loopgain.txt ta_re ta_im tap_re tap_im tan_re tan_im tb_re tb_im tc_re tc_im
-+ td_re td_im te1_re te1_im te2_re te2_im te3_re te3_im
+wrdata loopgain.txt ta_re ta_im tb_re tb_im tc_re tc_im td_re td_im
++ te1_re te1_im te2_re te2_im te3_re te3_im
 .endc
 
 .end

@@ -189,18 +189,16 @@ which they were met.
    transient from a control block, so the current and offset figures were
    missing. Those decks measure in the control block.
 
-4.9 Output common mode far above VCM at slow (open)
+4.9 Output common mode far above VCM at slow
    At the slow corner (ss, 1.62 V, -40 C) the stage-1 output common mode in
-   the amplify phase settles 0.4 V above VCM once the residue is near -FS, and
-   125 mV above it with 0.15 V in. The N output then runs into the VDDA rail,
-   and the residue at the lowest levels is off by up to 42 mV. The summing
-   nodes follow the output through Cf and sit near 0.78 V, against a VCMI of
-   0.60 V. The likely cause is the PMOS input pair's tail, which has under
-   0.2 V of headroom at slow with VCMI at 0.6 V. A rise of the input common
-   mode then cuts the tail current and raises the output common mode further,
-   faster than the switched-capacitor CMFB corrects it. The planned fix is a
-   VCMI about 0.1 V lower at every corner. Until then the rows that the slow
-   corner misses stand on the pending list with their best figures.
+   the amplify phase settled 0.4 V above VCM near -FS, and the residue at the
+   lowest levels was off by up to 42 mV. The cause was the CMFB, not the
+   tail: its four signal switches were minimum LVT NMOS devices, which stop
+   passing near 0.88 V at slow, so the refresh plate never reached the
+   output level and the loop read VCM whatever the output did. Those
+   switches are now transmission gates with an LVT PMOS half driven by local
+   inverters on VDDA. The residue bench then read 0.006 % FS at slow (signoff
+   sim of the residue bench, schematic, before the changes of 4.13 to 4.15).
 
 4.10 CMFB settling slowed by its hold capacitor
    The 200 fF capacitor that fixed the common-mode phase margin (4.7) made the
@@ -225,3 +223,52 @@ which they were met.
    The top input level is 12.5 mV beyond full scale, where no decision keeps
    the residue inside +-Vref, and the first count reported one miss at
    typical. Only levels inside full scale are now counted.
+
+4.13 Tail headroom shrinking at slow
+   VCMI came from an NMOS level shifter, so it was highest at slow (0.60 V),
+   exactly where the PMOS input pair needs the most gate-source voltage, and
+   the tail had 0.17 V against a saturation voltage of 0.11 V. A denser
+   follower (1.5 um) lowers VCMI to 0.44 V at slow, 0.36 V at typical and
+   0.29 V at fast (operating point of ota_core with an ideal common-mode
+   servo), which leaves the idle tail 0.32 V at slow. In the amplify phase
+   the summing nodes ride above VCMI and the least tail voltage in the
+   residue bench is the figure that the tail_headroom row holds.
+
+4.14 Fold sinks smaller than the tail
+   Four sink fingers of 12.5 uA a side against a 60 uA tail let a full
+   input step cut off the NMOS cascode. Six fingers give 75 uA a side. The
+   CMFB reference is now a half stage at half the current (two fingers of
+   each kind), so its fingers still match the core's, and the NMOS cascodes
+   are twice as wide to keep the sinks 0.1 V out of triode at slow.
+
+4.15 Output common mode set by the sampling phase
+   With the refresh capacitors shared in the sampling phase, the stage-1
+   output common mode in amplify moved with the strength of the output short
+   (+9 mV with a 4 um short, -9 mV with the minimum one, -14 mV with none, at
+   slow, residue deck run directly in ngspice): the refresh settled the common
+   mode of a state in which the outputs sit at the rails and the output stage
+   is far from its amplify operating point. The refresh now happens in the
+   amplify phase and the precharge in the sampling phase, so the common mode
+   is set where it counts. The output short was then removed: even at 4 um it
+   left 0.23 V between the outputs, and it made the stage-pair transient 25 %
+   slower. The two halves of each CMFB transmission gate carry about equal
+   channel charge (NMOS 0.84/0.15, PMOS 0.42/0.35).
+
+4.16 Loop-gain instances that would not start
+   With the CMFB PMOS switches on VDDA, the unpowered loop-gain instances of
+   the stability bench gave a singular matrix in the transient's operating
+   point, and the operating point failed. A node inside a subcircuit named
+   like a top-level node (the servo enable) was a second cause of a singular
+   node, since ngspice keeps such names local; it is now a port.
+
+4.17 Equal times in a wrdata table
+   Near an edge ngspice takes steps shorter than the nine digits that wrdata
+   prints, so two rows of the residue table showed the same time and the
+   reader refused the table. Every run sets numdgt to 15.
+
+4.18 Start-up cycles before the measurements
+   With the CMFB fixed, the stage settles within about eight cycles at slow,
+   so the stage-pair benches measure from cycle 8 and not 16, and the
+   start-up bench runs 3 us. The residue bench went from 5.1 to 4.3 us of
+   simulated time and the supply bench from 4 to 3.2 us.
+

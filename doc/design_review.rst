@@ -144,3 +144,145 @@ The table below holds every finding and where it is covered.
        2 samples, both polarities, and reports the largest shift over
        positions and mismatch samples.
      - supply bench, row supply (10 samples at every corner).
+
+3. Review of the first cut
+==========================
+
+The first cut of the front end was reviewed by simulation at every corner
+and by reading its netlists, benches and measurement code. The table below
+holds each finding with its case, the fix and what covers it now. Rows named
+here are rows of the sign-off configuration; "project row" marks a row of
+the project's own configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Slow corner: the four CMFB signal switches, minimum LVT NMOS, stop
+       passing near 0.88 V, so the output common mode settles up to 0.4 V
+       above VCM and every pipeline row misses.
+     - serious
+     - Transmission gates with an LVT PMOS half driven by local inverters;
+       the refresh moved to the amplify phase (design notes 4.9, 4.15).
+     - project rows cm_stage1 (residue bench, both phases, 33 levels and
+       +-FS), cm_pipeline (chain bench, both stages) and cm_test (probe
+       bench, both integrators), each at most 10 mV, at every corner.
+   * - F2
+     - The output short, a minimum LVT device, left -0.82 V between the
+       outputs through sampling; a 4 um one still left 0.23 V.
+     - moderate
+     - Removed, with its port; the CMFB no longer refreshes in the sampling
+       phase, so the idle outputs may sit at the rails.
+     - project row cm_stage1 (common mode at the end of sampling).
+   * - F3
+     - VCMI moved the wrong way over the corners (0.60 V at slow) and left
+       the tail 0.17 V against a saturation voltage of 0.11 V.
+     - moderate
+     - Denser VCMI follower: 0.44 V at slow (design notes 4.13).
+     - project row tail_headroom (residue bench, least tail voltage over the
+       levels).
+   * - F4
+     - Fold sinks of 50 uA a side against a 60 uA tail cut off the cascode
+       on a full step.
+     - moderate
+     - Six sink fingers, 75 uA a side (design notes 4.14).
+     - residue at slow with -FS and +FS in the level set.
+   * - F5
+     - 20 uA into 20 pF: VCMI reached its level only in cycle 9 at slow.
+     - moderate
+     - 5 pF of decoupling; the reset kick on VCMI is common mode.
+     - row startup at every corner.
+   * - F6
+     - REFP drove 15.7 mA into the unpowered n-wells of the DAC PMOS at the
+       start of the benches.
+     - moderate
+     - The benches ramp REFP, REFN and VCM with the supplies; the README
+       states the power-up order.
+     - every bench that starts from 0 V (``rig.sp``).
+   * - F7
+     - Probe offset under mismatch estimated at 9.5 mV sigma against 8 mV.
+     - serious
+     - Not fixed yet: the dominant devices have not been identified.
+     - project row offset_test (offset bench, test-mode integrator, 16
+       samples, every sample within 0.5 % FS); ``make probe-offset`` runs the
+       probe at x = 0 over five samples.
+   * - F8
+     - Edge-order margins, Cf plate bounds, the DR9 figures and the
+       redundancy count were printed and judged by nothing; the order was
+       read at clkgen's outputs.
+     - serious
+     - Order read at the switch gates in every cycle of the frame, one edge
+       a cycle or the run fails; post scripts raise where a figure cannot be
+       formed.
+     - project rows order_cft1, order_cfo1, order_dac1, order_bit,
+       order_dac2 (at least 0.2 ns), cf_plate_low, cf_plate_high,
+       test_entry, test_bitstream, redundancy_residue.
+   * - F9
+     - Threshold capacitors enlarged to move the thresholds to +-0.43 V
+       passed residue and chain, while r2 reached 1.19 Vref.
+     - serious
+     - The residue bench drives the DAC with the ideal code and counts the
+       comparators' decisions apart; the chain bench counts residues beyond
+       Vref.
+     - project rows redundancy_residue and redundancy_chain, both held at 0.
+   * - F10
+     - One pending key covered a row at every corner, so a regression at a
+       corner where the row was met stayed hidden.
+     - serious
+     - Guard rows at the met corners while a locked row is pending.
+     - see the pending list; no locked transistor row is pending at a
+       corner where it was met.
+   * - F11
+     - The phase margin of a loop of the wrong sign read 238 to 270
+       degrees, and its test accepted 270.
+     - serious
+     - ``phase_margin`` raises on a loop gain that is not positive at the
+       lowest frequency.
+     - tests/test_loopgain.py.
+   * - F12
+     - The stability bench's held operating point missed the fast transient
+       by 77 mV, margins were read at mid-scale only, the held check covered
+       two instances, and one run held 3.7 GB.
+     - serious
+     - Own references for the loop-gain instances; the held check covers
+       every instance and the run fails beyond 10 mV.
+     - stability bench (``held_worst_mv``). The residue extremes and the
+       memory bound are open (pending list).
+   * - F13
+     - B-sources decoded the stage-1 DAC between the comparators and the
+       stage in the stage-pair benches.
+     - moderate
+     - Bench PWL sources drive the DAC lines with the code for each level;
+       the comparators stay as the load, and -FS and +FS are added to the
+       level set.
+     - residue bench (``decision_mismatches``, ``full_scale_error_pct``).
+   * - F14
+     - Four of 22 code mutants of the measurement code survived, and the
+       worst-picking lines of three post scripts had no tests.
+     - moderate
+     - Tests with errors of one sign, a coarse sweep, a table that does not
+       rise, a final value that is not the last one; worst-picking moved
+       into tested functions.
+     - tests/test_fits.py, test_loopgain.py, test_waves.py,
+       test_timing.py.
+   * - F15
+     - Design benches named the kit by an absolute path.
+     - minor
+     - The path comes from $PDK_ROOT (``make design DESIGN=name``).
+     - benches/design.
+   * - F16
+     - The probe deck ran its transient twice.
+     - serious
+     - Its measures moved into the control block.
+     - one "Initial Transient Solution" in each probe run.log.
+   * - F17
+     - Device bypass drifted the integrator states by about 3 mV a cycle.
+     - serious
+     - Bypass off in every deck.
+     - [spice] options of both configurations.

@@ -43,7 +43,7 @@ MOSFETS = [
     ("xmvxb",  "nfet_01v8_lvt",  12,    1,    4,  "vx",       "vx",    "va",       "VSS"),
     ("xmvxa",  "nfet_01v8_lvt",  4,     1,    2,  "va",       "va",    "VSS",      "VSS"),
     ("xmfb",   "pfet_01v8",      32,    1,    8,  "vy",       "vbp",   "VDDA",     "VDDA"),
-    ("xmf1",   "nfet_01v8_lvt",  2,     1,    1,  "vy",       "vx",    "VCMI",     "VSS"),
+    ("xmf1",   "nfet_01v8_lvt",  1.5,   1,    1,  "vy",       "vx",    "VCMI",     "VSS"),
     ("xmf2",   "nfet_01v8",      4,     1,    2,  "VCMI",     "vy",    "VSS",      "VSS"),
     ("xmt1",   "pfet_01v8",      12,    1,    2,  "tail",     "vbp",   "VDDA",     "VDDA"),
     ("xmt2",   "pfet_01v8",      12,    1,    2,  "tail",     "vbp",   "VDDA",     "VDDA"),

@@ -21,7 +21,9 @@ bitstream (and, once the decimator exists, its DC word) on one digital pin.
 
 Each `mdac` holds a fully differential two-stage Miller OTA with a
 switched-capacitor CMFB and a Miller bank on CSEL[1:0], four sampling and four
-feedback `cap_mim_m3_1` units per side, and bootstrapped NMOS switches. In
+feedback `cap_mim_m3_1` units per side, and bootstrapped NMOS switches. The
+stage-1 core is drawn by one klayout.db script (`make layout`), and every
+bench simulates its extracted netlist in both stages. In
 test mode stage 1 samples on unit A alone and feeds back y through it onto
 four units of Cf (a1 = b1 = 1/4), stage 2 integrates with c1 = 1 and a2 = 1/2,
 and the quantizer's decision is held in clkgen's y register.
@@ -90,6 +92,13 @@ The front end (`cells/frontend.sp`) has the pins below.
 | BIT | out | test-mode bitstream (y register) |
 | TEST_ON | out | synchronised test mode, high from the clear cycle on |
 
+Power up VDDA and VDDD first, or together with the references: REFP, REFN
+and VCM must not rise ahead of the supplies, because REFP sits on the source
+of the DAC PMOS devices and the comparator plate drivers, whose n-wells are
+on VDDD. The benches ramp the references and VCM with the supplies. Hold
+RST_N low until both supplies are up. TEST_EN may be high from power-up:
+test mode then starts two rising CLK edges after RST_N rises.
+
 ## 4. Use
 
 The project needs `signoff`, the sign-off command installed on this machine,
@@ -119,9 +128,10 @@ The folders below hold the design.
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: ota, mdac_caps, mdac_switches, mdac, comparator, clkgen, frontend |
+| layout/ | the klayout.db script of the stage-1 core (`mdac.py`, with its device, capacitor-array, OTA and switch-array modules) and the picture script |
 | benches/ | the sign-off decks and their post scripts; benches/design/ holds the block design benches |
 | measure/ | Python that reads the decks' output: sinc2 word, residue and chain fits, phase margin, settling, edge order |
-| signoff/ | baos.toml, the copied limits and the pending list |
+| signoff/ | baos.toml (front end, kind models), mdac.toml (drawn core, kind analog), the copied limits and the pending list |
 | doc/ | design review table and design notes |
 | tests/ | pytest suite, its cases and the planted faults |
 
