@@ -33,19 +33,26 @@ design:
 sources:
 	$(PYTHON) benches/bench_sources.py benches
 
-# stage-1 core layout into build/layout
+# Stage-1 core layout into build/layout, and the netlist it is matched
+# against: the cells without their estimated wire loads (lines cw...).
 layout:
 	$(PYTHON) layout/mdac.py
+	mkdir -p build/lvs
+	for cell in mdac ota mdac_caps mdac_switches; do \
+	    grep -v '^cw' cells/$$cell.sp > build/lvs/$$cell.sp; done
 
 # the probe at x = 0 over five mismatch samples at typical; not part of CI
 probe-offset:
 	signoff sim $(CONFIG) probe --corner typical --samples 5 --at xin=0
 
-# whole sign-off of both configurations; only SIGNOFF PASS is signed off
+# Whole sign-off of both configurations, side by side so that the drawn
+# core's four runs fill the cores that the front end's last runs leave idle.
+# Only SIGNOFF PASS is signed off.
 signoff: layout
 	mkdir -p build
-	signoff run signoff/mdac.toml | tee build/signoff-mdac.log; \
-	signoff run $(CONFIG) | tee build/signoff.log
+	signoff run signoff/mdac.toml > build/signoff-mdac.log 2>&1 & \
+	signoff run $(CONFIG) | tee build/signoff.log; \
+	wait; cat build/signoff-mdac.log
 
 pending:
 	@cat signoff/pending

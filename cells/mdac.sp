@@ -22,4 +22,15 @@ xsw VDDD VSS INP INN OUTP OUTN sump sumn vcmi ftp ftn fbp fbn
 + bap bbp bcp bdp ban bbn bcn bdn REFP REFN TOP CFT CFI CFO
 + INA INB INC IND DPA DPB DPC DPD DNA DNB DNC DND mdac_switches
 
+* ----------------------------------------------------------------------------
+* Estimated wire loads (until the stage is drawn)
+* ----------------------------------------------------------------------------
+
+* OTA input to the array, and the output bus around the array
+cwsump sump VSS 15f
+cwsumn sumn VSS 15f
+cwoutp OUTP VSS 30f
+cwoutn OUTN VSS 30f
+cwvcmi vcmi VSS 20f
+
 .ends mdac

@@ -32,4 +32,27 @@ xcf2n FTN FBN sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5     $ Cu
 xcf3n FTN FBN sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5     $ Cu
 xcf4n FTN FBN sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5     $ Cu
 
+* ----------------------------------------------------------------------------
+* Estimated wire loads (until the array is drawn)
+* ----------------------------------------------------------------------------
+
+* The kit's MIM model has no met3-to-substrate term. About 4 fF a unit is
+* taken for an 8.5 um plate with its fringe.
+cwbap BAP VSS 4f
+cwbbp BBP VSS 4f
+cwbcp BCP VSS 4f
+cwbdp BDP VSS 4f
+cwban BAN VSS 4f
+cwbbn BBN VSS 4f
+cwbcn BCN VSS 4f
+cwbdn BDN VSS 4f
+cwfbp FBP VSS 16f
+cwfbn FBN VSS 16f
+
+* plate routing inside the array
+cwsump SUMP VSS 20f
+cwsumn SUMN VSS 20f
+cwftp  FTP  VSS 10f
+cwftn  FTN  VSS 10f
+
 .ends mdac_caps

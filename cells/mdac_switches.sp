@@ -41,6 +41,13 @@ xmlh lift   gate  bottom VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12 as=0
 * gate discharge into the bottom plate
 xmgd gate   lift  bottom VSS  sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ off within 0.5 ns at slow
 
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+
+cwbottom bottom VSS 4f
+cwgate   gate   VSS 2f
+
 .ends bootstrap_switch
 
 * ----------------------------------------------------------------------------

@@ -124,6 +124,19 @@ xcd2    VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 4 x 1.25 pF: the kick
 xcd3    VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 4 x 1.25 pF: the kick of a reset is common mode, and VCMI is up in 0.3 us
 xcd4    VCMI  VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 4 x 1.25 pF: the kick of a reset is common mode, and VCMI is up in 0.3 us
 
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+
+* Miller bank met3 plates (4 fF a unit) and output routing
+cwop    OUTP  VSS   40f
+cwon    OUTN  VSS   40f
+cwo1p   o1p   VSS   10f
+cwo1n   o1n   VSS   10f
+cwzp    zp    VSS   5f
+cwzn    zn    VSS   5f
+cwvcmp  vcmp  VSS   5f
+
 .ends ota_core
 
 * ----------------------------------------------------------------------------
@@ -173,9 +186,18 @@ xdcp    cmc   CMS   cmc   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12
 xdcn    cmc   CMS   cmc   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half the channel of xscn
 
 * The common-mode loop crossed over near 80 MHz with 42 degrees at typical.
-* A fixed capacitor on cmc divides the sense capacitors down and moves the
-* crossover below the mirror pole.
-xccm    cmc   VSS   sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF: common-mode crossover below the mirror pole
+* A fixed capacitor on cmc divides the sense and refresh capacitors down and
+* moves the crossover below the mirror pole.
+xccm    cmc   VSS   sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.2 pF, four times the sense and refresh units together
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+
+* met3 plates of the sense and refresh units
+cwcmc   cmc   VSS   4f
+cwbp    bp    VSS   2f
+cwbn    bn    VSS   2f
 
 .ends ota_cmfb
 

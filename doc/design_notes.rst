@@ -254,12 +254,27 @@ which they were met.
    slower. The two halves of each CMFB transmission gate carry about equal
    channel charge (NMOS 0.84/0.15, PMOS 0.42/0.35).
 
-4.16 Loop-gain instances that would not start
-   With the CMFB PMOS switches on VDDA, the unpowered loop-gain instances of
-   the stability bench gave a singular matrix in the transient's operating
-   point, and the operating point failed. A node inside a subcircuit named
-   like a top-level node (the servo enable) was a second cause of a singular
-   node, since ngspice keeps such names local; it is now a port.
+4.16 Stability bench that would not converge
+   The stability bench held twelve loop-gain instances beside the operating
+   stage pair in one deck of 3 GB. With the new CMFB its operating point did
+   not converge, with or without a transient operating point, gmin stepping
+   or uic. One cause was found: the common-mode loop's servo read v(vcm)
+   inside a subcircuit whose port had been renamed, so it read a floating
+   local node. The bench is now a command: a 1 us transient of the stage
+   pair gives the held levels (30 s at typical), and each configuration then
+   runs on its own in an operating-point and AC deck with those levels, the
+   three common-mode loops apart. Each deck stays small, and its operating
+   point converges. A second cause of wrong held levels was the deck's own
+   hand-run supply parameters, which came after the corner's; the corner's
+   supplies now come last.
+
+4.16a Common-mode loop at 19 to 28 degrees
+   With the refresh capacitors on the outputs in the amplify phase, the
+   common-mode loop saw three times the coupling into cmc and crossed over
+   near 130 MHz, with 18.6 degrees at slow and 23.6 at typical (stability
+   bench, schematic). The fixed capacitor on cmc went from 100 fF to 0.3,
+   0.6 and then 1.2 pF (24 um square): 32.7, 42.6 and 54.9 degrees at
+   typical, and 53 to 60 degrees at every corner with the last.
 
 4.17 Equal times in a wrdata table
    Near an edge ngspice takes steps shorter than the nine digits that wrdata
@@ -271,4 +286,28 @@ which they were met.
    so the stage-pair benches measure from cycle 8 and not 16, and the
    start-up bench runs 3 us. The residue bench went from 5.1 to 4.3 us of
    simulated time and the supply bench from 4 to 3.2 us.
+
+4.19 Looser truncation tolerance rejected
+   Trtol 10 in place of 7 cut the analysis time of a 0.6 us stage-pair run
+   by 31 %, but the residue error at typical went from 0.065 to 0.111 % FS
+   (signoff sim of the residue bench, schematic without wire loads, one run
+   each), so it was not taken.
+
+5. Drawn core
+=============
+
+5.1 Residue of the extracted core twice the limit (open)
+   The drawn core passes DRC in both decks and LVS, but on its extracted
+   netlist the residue bench reads 0.207 % FS at typical and 0.218 % FS at
+   slow, with 1.56 % FS at the +-FS levels at slow, against 0.050 and
+   0.023 % FS on the schematic (signoff sim of the residue bench with the
+   extracted mdac). Two causes are known. The extracted plate-to-plate
+   wiring of the capacitor array adds about 4.2 fF to each sampling unit
+   and 3.4 fF to each feedback unit, so Cs/Cf is 0.54 % high on both sides,
+   which alone is a gain error of about 0.13 % FS. The OTA's internal nets
+   carry far more wiring than estimated (zp and zn 37 fF against 5 fF, cmc
+   35 fF against 4 fF, the summing nodes 65 fF against 35 fF), and the
+   output common mode then sits 13 to 21 mV from VCM. This was the first
+   attempt; the row stays on the pending list, and the front end's benches
+   simulate the schematic until it is met.
 

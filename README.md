@@ -102,24 +102,28 @@ test mode then starts two rising CLK edges after RST_N rises.
 ## 4. Use
 
 The project needs `signoff`, the sign-off command installed on this machine,
-with ngspice 45 and the SKY130 kit under `$PDK_ROOT`. Only a run whose last
-line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed stands in `signoff/pending`, which lists every unmet row with its best
-figure and every part of the specification that is not built yet. The
-front end is not signed off today.
+with ngspice 45, Magic, netgen, KLayout and the SKY130 kit under `$PDK_ROOT`.
+Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed stands in `signoff/pending`, which lists every
+unmet row with its best figure and every part of the specification that is
+not built yet. The front end is not signed off today.
 
-Set up, then run the main job (the probe, the front end in test mode, at the
-typical corner):
+Set up, then run the main job, one probe input (the front end in test mode at
+x = 0.6, typical corner), which takes about 20 minutes on one core:
 
-    python3 -m pip install numpy scipy pytest
-    signoff sim signoff/baos.toml probe --corner typical
+    python3 -m pip install numpy scipy pytest klayout
+    signoff sim signoff/baos.toml probe --corner typical --at xin=0.6
 
 Run the tests of the measurement code:
 
     make test
 
-`make sim BENCH=name` runs any bench at one corner, `make signoff` runs the
-whole sign-off, and `bash .ci/run` does what CI does.
+`make layout` draws the stage-1 core into `build/layout/`, `make sim
+BENCH=name` runs any bench at one corner, `make design DESIGN=name` runs a
+block design bench from `benches/design/`, `make probe-offset` runs the probe
+at x = 0 over five mismatch samples, `make signoff` draws the core and runs
+the whole sign-off of `signoff/mdac.toml` and `signoff/baos.toml`, and `bash
+.ci/run` does what CI does.
 
 ## 5. Repository
 
