@@ -250,10 +250,13 @@ the project's own configuration.
        by 77 mV, margins were read at mid-scale only, the held check covered
        two instances, and one run held 3.7 GB.
      - serious
-     - Own references for the loop-gain instances; the held check covers
-       every instance and the run fails beyond 10 mV.
-     - stability bench (``held_worst_mv``). The residue extremes and the
-       memory bound are open (pending list).
+     - The bench is a command: a stage-pair transient gives the held
+       levels, and each configuration runs alone in a small operating-point
+       and AC deck with its own references; every held instance is checked
+       and the run fails beyond 10 mV (design notes 4.16).
+     - stability bench (``held_worst_mv``) at every corner. The margins at
+       the residue extremes are not measured yet: a servo that held the
+       outputs at +-0.8 V did not converge.
    * - F13
      - B-sources decoded the stage-1 DAC between the comparators and the
        stage in the stage-pair benches.

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import math
+import os
 from collections import namedtuple
 
 import klayout.db as db
@@ -427,3 +428,23 @@ def res_high_po(cell, x, y, l):
         ends.append(rect(cell, "met1", center - 0.295, start - 0.06,
                          center + 0.295, start + (rows - 1) * 0.36 + 0.17 + 0.06))
     return Res(ends[0], ends[1], poly, bbox)
+
+
+# ----------------------------------------------------------------------------
+# Stand-alone GDS
+# ----------------------------------------------------------------------------
+
+def write_alone(name, draw):
+    """Draws one cell into build/layout/NAME.gds and lists its ports (metal, x, y)."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(name)
+    ports = draw(top)
+    box = top.dbbox()
+    os.makedirs("build/layout", exist_ok=True)
+    layout.write(f"build/layout/{name}.gds")
+    print(f"{name} {box.width():.2f} x {box.height():.2f} um, origin {box.left:.2f} {box.bottom:.2f}")
+    for port in sorted(ports):
+        metal, x, y = ports[port]
+        print(f"  {port:6s} {metal} {x:8.3f} {y:8.3f}")
+

@@ -303,17 +303,7 @@ def draw(cell):
 
 
 def main():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell("mdac")
-    ports = draw(cell)
-    box = cell.dbbox()
-    os.makedirs("build/layout", exist_ok=True)
-    layout.write("build/layout/mdac.gds")
-    print(f"mdac {box.width():.2f} x {box.height():.2f} um, origin {box.left:.2f} {box.bottom:.2f}")
-    for name in sorted(ports):
-        metal, x, y = ports[name]
-        print(f"  {name:6s} {metal} {x:8.3f} {y:8.3f}")
+    dv.write_alone("mdac", draw)
 
 
 if __name__ == "__main__":

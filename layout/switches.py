@@ -511,16 +511,7 @@ def draw(cell, x0=0.0, y0=0.0, labels=True):
 # ----------------------------------------------------------------------------
 
 def main():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("mdac_switches")
-    ports = draw(top)
-    box = top.dbbox()
-    os.makedirs("build/layout", exist_ok=True)
-    layout.write("build/layout/mdac_switches.gds")
-    print(f"mdac_switches: {box.width():.2f} x {box.height():.2f} um, origin {box.left:.2f} {box.bottom:.2f}")
-    for name, (metal, x, y) in ports.items():
-        print(f"  {name:5s} {metal} {x:8.3f} {y:8.3f}")
+    dv.write_alone("mdac_switches", draw)
 
 
 if __name__ == "__main__":
