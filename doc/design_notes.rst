@@ -268,7 +268,7 @@ which they were met.
    hand-run supply parameters, which came after the corner's; the corner's
    supplies now come last.
 
-4.16a Common-mode loop at 19 to 28 degrees
+4.17 Common-mode loop at 19 to 28 degrees
    With the refresh capacitors on the outputs in the amplify phase, the
    common-mode loop saw three times the coupling into cmc and crossed over
    near 130 MHz, with 18.6 degrees at slow and 23.6 at typical (stability
@@ -276,18 +276,26 @@ which they were met.
    0.6 and then 1.2 pF (24 um square): 32.7, 42.6 and 54.9 degrees at
    typical, and 53 to 60 degrees at every corner with the last.
 
-4.17 Equal times in a wrdata table
+4.18 Output common mode 10 mV from VCM at slow (open)
+   The stage-1 output common mode at the end of amplify lies 10.15 mV from
+   VCM at slow near -FS, and stage 2's at the end of its sampling phase
+   10.88 mV at fast, against 10 mV (verification run of .ci/run on commit
+   8114b18, residue and chain benches, schematic). The CMFB reference alone
+   leaves +5.7 mV at slow with an ideal servo, and the larger capacitor on
+   cmc of 4.16a shifted the rest. Both rows stay on the pending list.
+
+4.19 Equal times in a wrdata table
    Near an edge ngspice takes steps shorter than the nine digits that wrdata
    prints, so two rows of the residue table showed the same time and the
    reader refused the table. Every run sets numdgt to 15.
 
-4.18 Start-up cycles before the measurements
+4.20 Start-up cycles before the measurements
    With the CMFB fixed, the stage settles within about eight cycles at slow,
    so the stage-pair benches measure from cycle 8 and not 16, and the
    start-up bench runs 3 us. The residue bench went from 5.1 to 4.3 us of
    simulated time and the supply bench from 4 to 3.2 us.
 
-4.19 Looser truncation tolerance rejected
+4.21 Looser truncation tolerance rejected
    Trtol 10 in place of 7 cut the analysis time of a 0.6 us stage-pair run
    by 31 %, but the residue error at typical went from 0.065 to 0.111 % FS
    (signoff sim of the residue bench, schematic without wire loads, one run
@@ -298,16 +306,18 @@ which they were met.
 
 5.1 Residue of the extracted core twice the limit (open)
    The drawn core passes DRC in both decks and LVS, but on its extracted
-   netlist the residue bench reads 0.207 % FS at typical and 0.218 % FS at
-   slow, with 1.56 % FS at the +-FS levels at slow, against 0.050 and
-   0.023 % FS on the schematic (signoff sim of the residue bench with the
-   extracted mdac). Two causes are known. The extracted plate-to-plate
+   netlist the residue bench reads 0.177 to 0.235 % FS over the corners, and
+   3.6 % FS at the +-FS levels at slow, against 0.011 to 0.052 % FS on the
+   schematic (verification run of .ci/run on commit 8114b18, mdac and baos
+   configurations). Two causes are known. The extracted plate-to-plate
    wiring of the capacitor array adds about 4.2 fF to each sampling unit
    and 3.4 fF to each feedback unit, so Cs/Cf is 0.54 % high on both sides,
    which alone is a gain error of about 0.13 % FS. The OTA's internal nets
    carry far more wiring than estimated (zp and zn 37 fF against 5 fF, cmc
    35 fF against 4 fF, the summing nodes 65 fF against 35 fF), and the
-   output common mode then sits 13 to 21 mV from VCM. This was the first
+   output common mode then sits 17 to 86 mV from VCM. This was the first
    attempt; the row stays on the pending list, and the front end's benches
-   simulate the schematic until it is met.
+   simulate the schematic until it is met. The next attempts are to give
+   every unit of the array the same plate-to-plate wiring and to size the
+   CMFB for the extracted parasitics of cmc, bp and bn.
 

@@ -30,49 +30,95 @@ and the quantizer's decision is held in clkgen's y register.
 
 ## 2. Results
 
-The table below holds every row of the specification's limits as the
-verification run of `.ci/run` on commit ad2242c measured it: `signoff run
-signoff/baos.toml` in a fresh clone, every figure from the schematic netlists
-(no layout is drawn yet). Worst is the worst value over the row's corners,
+The table below holds every row of the specification's limits, and the
+project's own rows, as the verification run of `.ci/run` on commit 8114b18
+measured them: `signoff run` of `signoff/baos.toml` and `signoff/mdac.toml`
+in a fresh clone. The front end's figures come from the schematic netlists
+with their estimated wire loads. The mdac residue row comes from the
+extracted stage-1 core. Worst is the worst value over the row's corners,
 inputs and mismatch samples, and Where is the run that gave it. Rows marked
 open stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Worst | Where | Status | Netlist |
 |---|---|---|---|---|---|
-| residue | <= 0.1 % FS | 2.68 % FS | slow (0.060 at fast, 0.025 at typical) | open: missed at slow | schematic |
-| chain | <= 0.1 % FS | 3.07 % FS | slow (0.064 at fast, 0.052 at typical) | open: missed at slow | schematic |
-| chain_typ | <= 0.1 % FS | 0.052 % FS | typical | met | schematic |
-| probe | <= 0.5 % FS | 0.078 % FS | slow_hot and fast, x = +0.6 | met | schematic |
-| probe_typ | <= 0.5 % FS | 0.054 % FS | typical, x = -0.6 | met | schematic |
-| pm_mdac | >= 60 deg | 76.2 deg | typical (80.7 at slow_hot) | open: not measured at slow and fast | schematic |
-| pm_integrator | >= 60 deg | 88.2 deg | typical (92.3 at slow_hot) | open: not measured at slow and fast | schematic |
-| pm_stage2 | >= 60 deg | 78.2 deg | typical (85.3 at slow_hot) | open: not measured at slow and fast | schematic |
-| pm_cmfb | >= 45 deg | 57.1 deg | typical (63.6 at slow_hot) | open: not measured at slow and fast | schematic |
-| startup | <= 20 cycles | 38 cycles | slow (2 at the other corners) | open: missed at slow | schematic |
-| supply | <= 0.5 mV | 4.65 mV | slow, sample 5 (0.34 at typical and slow_hot, 0.30 at fast) | open: missed at slow | schematic |
-| idd | <= 2.5 mA | 1.04 mA | typical | met | schematic |
+| residue | <= 0.1 % FS | 0.052 % FS | fast (0.048 typical, 0.018 slow_hot, 0.011 slow) | met | schematic |
+| residue (mdac) | <= 0.1 % FS | 0.235 % FS | fast (0.201 typical, 0.182 slow, 0.177 slow_hot) | open | extracted |
+| chain | <= 0.1 % FS | 0.072 % FS | slow (0.034 fast, 0.025 typical, 0.016 slow_hot) | met | schematic |
+| chain_typ | <= 0.1 % FS | 0.025 % FS | typical | met | schematic |
+| probe | <= 0.5 % FS | 0.029 % FS | slow and fast, x = +-0.6 | met | schematic |
+| probe_typ | <= 0.5 % FS | 0.020 % FS | typical, x = -0.6 | met | schematic |
+| pm_mdac | >= 60 deg | 70.95 deg | fast (75.5 typical, 79.5 slow_hot, 80.9 slow) | met | schematic |
+| pm_integrator | >= 60 deg | 82.15 deg | fast (87.9 typical) | met | schematic |
+| pm_stage2 | >= 60 deg | 72.18 deg | fast (77.8 typical) | met | schematic |
+| pm_cmfb | >= 45 deg | 52.96 deg | fast (54.9 typical, 60.4 slow) | met | schematic |
+| startup | <= 20 cycles | 5 cycles | slow (3 to 4 elsewhere) | met | schematic |
+| supply | <= 0.5 mV | 0.599 mV | slow, sample 4 (0.239 typical, 0.222 fast, 0.190 slow_hot) | open: missed at slow | schematic |
+| idd | <= 2.5 mA | 1.22 mA | typical | met | schematic |
 | model_sndr, model_swing, model_agreement | see limits | | | open: model not built | |
 | logic_bench, logic_reset, flow_route, flow_setup, flow_hold | see limits | | | open: decimator not built | |
-| offset (stretch) | sigma <= 3 mV | 5.16 mV | typical, 16 samples | missed, gates nothing | schematic |
+| offset (stretch) | sigma <= 3 mV | 9.24 mV | typical, 16 samples | missed, gates nothing | schematic |
 | model_sndr_stretch (stretch) | >= 76 dB | | | not built | |
+
+The project's own rows hold hazards in the same runs. They are listed below.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| order_cft1, order_cfo1, order_dac1 | >= 0.2 ns | 0.67 ns | CFO1 after CFT1, fast | met |
+| order_bit, order_dac2 | >= 0.2 ns | 0.33 ns | stage-2 DAC after y_held, fast, x = 0 | met |
+| cf_plate_low, cf_plate_high | 0.1 to 1.4 V | 0.110 V | fast, x = +0.6 (highest 0.536 V, slow) | met |
+| cm_stage1 | <= 10 mV | 10.15 mV | slow | open |
+| cm_pipeline | <= 10 mV | 10.88 mV | fast, stage 2 at the end of sampling | open |
+| cm_test | <= 10 mV | 13.53 mV | slow, x = +0.6 | open |
+| redundancy_residue, redundancy_chain | 0 | 0 | every corner | met |
+| tail_headroom | >= 215 mV | 216.2 mV | slow | met |
+| supply_met | <= 0.5 mV, typical, slow_hot, fast | 0.239 mV | typical, 10 samples | met (added after the run, in its runs) |
+| test_entry | 100 to 300 ns | 200.7 ns | slow | met |
+| test_bitstream | >= 10 toggles | 11 | slow_hot | met |
+| offset_test | <= 0.5 % FS, every sample | 3.39 % FS | typical | open: 12 of 16 samples missed |
 
 The test mode, the circuit that sets BAOS apart, meets the probe row at every
 corner: the sinc2 reading of 2 x 64 outputs after 12 settling cycles lies
-within 0.08 % FS of the input at 0 and +-60 % FS. In the same runs the end of
-phase 2 kept its order in every cycle of the frame: CFT1 opened at least
-0.72 ns after TOP2, CFO1 at least 0.68 ns and the stage-1 DAC at least 0.91 ns
-after CFT1, and y_held moved at least 2.48 ns after CFO1 opened and at least
-0.33 ns before the stage-2 DAC closed (all at fast). The slow
-corner (ss, 1.62 V, -40 C) fails every pipeline-mode row: there the stage-1
-output common mode in amplify settles far above VCM, as the design notes
-describe in section 4.9. The planted fault (the stage-1 decode reading D1H for
-D1L) was caught by the chain row. The verdict of that run was SIGNOFF FAIL,
-because the pending list lacked the rows that it found unmet. Those rows were
-then added and nothing else changed in the circuits or benches. The whole run
-was not repeated, so the SIGNOFF OPEN that it should now end in is expected,
-not observed.
+within 0.03 % FS of the input at 0 and +-60 % FS. The slow corner, which
+failed every pipeline row in the first cut, now meets residue, chain and
+startup, and the phase margins are measured at every corner; the supply row
+still misses there in one mismatch sample. The design notes (sections 4.9 and
+4.13 to 4.18) give the causes and fixes. The planted fault (the stage-1
+decode reading D1H for D1L) was caught by the chain_typ row, and the faults
+check passed in 9.5 minutes. The verdict of that run was
+SIGNOFF OPEN for the drawn core and SIGNOFF FAIL for the front end, only
+because the pending list lacked five rows that the run found unmet (supply at
+slow, cm_stage1, cm_pipeline, cm_test and offset_test). Those rows were then
+added with their figures, together with the project row supply_met, which
+holds the supply row at the corners where it is met in the same runs, and
+nothing else changed in the circuits or benches. The whole run was not
+repeated, so the SIGNOFF OPEN that both configurations should now end in is
+expected, not observed.
 
-## 3. Pins
+## 3. Drawn stage-1 core
+
+The stage-1 core (`mdac`: OTA with its CMFB and Miller bank, the capacitor
+arrays and the switch array) is drawn by `layout/mdac.py` into
+`build/layout/mdac.gds` (`make layout`). The switch array lies at the bottom
+with its controls on the south edge, the capacitor array above it with the
+sampling and feedback units of both sides in one array inside a ring of
+dummies, and the OTA on top, all mirrored about one vertical axis. It passes
+the kit's KLayout DRC deck, Magic's DRC and LVS, and is extracted with
+capacitance only (`signoff run signoff/mdac.toml --only drc,lvs,pex` on
+commit 8114b18).
+
+| Figure | Value |
+|---|---|
+| size | 232.05 x 347.25 um |
+| area (`mdac.area_um2`) | 80,579 um2 |
+| wiring capacitance (`mdac.wiring_fF`) | 2,746 fF |
+
+![Stage-1 core layout](doc/mdac_layout.png)
+
+On its extracted netlist the core misses the residue row (pending list), so
+the front end's benches still simulate the schematic with its estimated wire
+loads.
+
+## 4. Pins
 
 The front end (`cells/frontend.sp`) has the pins below.
 
@@ -99,7 +145,7 @@ on VDDD. The benches ramp the references and VCM with the supplies. Hold
 RST_N low until both supplies are up. TEST_EN may be high from power-up:
 test mode then starts two rising CLK edges after RST_N rises.
 
-## 4. Use
+## 5. Use
 
 The project needs `signoff`, the sign-off command installed on this machine,
 with ngspice 45, Magic, netgen, KLayout and the SKY130 kit under `$PDK_ROOT`.
@@ -125,7 +171,7 @@ at x = 0 over five mismatch samples, `make signoff` draws the core and runs
 the whole sign-off of `signoff/mdac.toml` and `signoff/baos.toml`, and `bash
 .ci/run` does what CI does.
 
-## 5. Repository
+## 6. Repository
 
 The folders below hold the design.
 
@@ -139,27 +185,33 @@ The folders below hold the design.
 | doc/ | design review table and design notes |
 | tests/ | pytest suite, its cases and the planted faults |
 
-## 6. Run times
+## 7. Run times
 
-The times below are wall-clock minutes from the verification run of
-`.ci/run` on commit ad2242c, in which eight ngspice runs shared the eight cores
-(schematic netlists).
+The times below come from the verification run of `.ci/run` on commit
+8114b18, with both configurations running side by side on eight cores, so
+that eight to twelve ngspice runs shared the cores. Each figure is the wall
+time of one run from its folder's first to its last file, which is close to
+its CPU time while every core is busy (schematic netlists, except the mdac
+residue on the extracted core).
 
-| Run | Minutes |
-|---|---|
-| probe, one transient of 15.6 us at slow (three inputs) | 19.7, 20.3, 21.1 |
-| probe, one transient at typical (three inputs) | 18.6 to 19.9 |
-| chain, 5 us of the front end, each corner | 3.4 to 3.9 |
-| residue, 5 us of the stage pair on bench phases, each corner | 2.0 to 2.4 |
-| whole `.ci/run` | 59 |
+| Bench | Runs | Minutes a run | Run-minutes |
+|---|---|---|---|
+| probe, 15.6 us of the front end | 12 | 29.5 to 37.6 | 406 |
+| supply, 3.2 us of the stage pair | 40 | 3.7 to 5.7 | 178 |
+| residue (mdac, extracted), 4.3 us | 4 | 19.1 to 20.8 | 80 |
+| chain, 4.2 us of the front end | 4 | 14.0 to 15.6 | 59 |
+| startup, two runs of 3 us of the front end | 4 | 10.9 to 12.0 | 46 |
+| offset, 1.7 us of the stage pair | 16 | 2.5 to 3.2 | 46 |
+| residue, 4.3 us of the stage pair | 4 | 10.2 to 11.0 | 42 |
+| stability, 1 us transient and seven small AC decks | 4 | 1.6 to 2.4 | 8 |
+| current | 1 | 7.0 | 7 |
+| whole `.ci/run` | | | 110 wall minutes |
 
-The plan's budget of 3 minutes for a probe transient at slow is missed by a
-factor of seven. The front end has 1,118 MOSFETs after the second pass,
-and every edge of any block sets a time point for all of them. What was tried
-is recorded in the design notes (sections 4.2 and 4.3): a maximum time step in
-place of the print step, KLU, device bypass, leaner clock generator, switch
-and comparator cells, sub-ADC comparators held in reset in test mode, and a
-looser reltol, which was rejected because it moved the integrator states by
-tens of millivolts. The residue, supply, offset and stability benches run the
-two stages on bench phases, which costs a tenth of the front end. CI takes
-longer than its 30-minute aim.
+The spec check of the front end took 100 minutes and the planted fault 9.5 minutes
+more. CI thus runs far beyond its 30-minute aim and the 60 minutes asked of
+it. The probe takes half of the run-minutes. The stage-pair benches start
+measuring after eight cycles now, and the stability bench fell from a 3 GB
+deck to small decks of a few minutes. Device bypass is off in every deck,
+which costs about a fifth more than with it. A looser truncation tolerance
+was rejected because it doubled the residue error (design notes, section
+4.21).
