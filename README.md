@@ -155,7 +155,8 @@ unmet row with its best figure and every part of the specification that is
 not built yet. The front end is not signed off today.
 
 Set up, then run the main job, one probe input (the front end in test mode at
-x = 0.6, typical corner), which takes about 20 minutes on one core:
+x = 0.6, typical corner). A probe run took 29.5 to 37.6 minutes in the
+verification run, with eight to twelve runs sharing the eight cores:
 
     python3 -m pip install numpy scipy pytest klayout
     signoff sim signoff/baos.toml probe --corner typical --at xin=0.6
