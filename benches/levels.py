@@ -25,7 +25,9 @@ TIMES = {
     "chain": {"vin": 45e-9, "d1": 80e-9, "d2": 130e-9, "r2": 149.5e-9},
 }
 
-# output common mode at the end of each phase of the residue bench
+# Output common mode at the end of each phase. In the residue bench stage 2
+# keeps d = 0 and clips at the outer levels, so only stage 1 counts there;
+# the chain bench has both stages with their own decisions.
 PHASE_ENDS = {
     "residue": {"cm1_sampling": ("cm1", 48.8e-9), "cm1_amplify": ("cm1", 98.8e-9)},
     "chain": {"cm1_sampling": ("cm1", 49e-9), "cm1_amplify": ("cm1", 99e-9),

@@ -70,6 +70,7 @@ let bit = v(bit)
 let test_on = v(test_on)
 let clk = v(clk)
 wrdata startup_test.txt clk bit test_on
+quit
 .endc
 
 .end

@@ -271,8 +271,8 @@ which they were met.
 4.17 Common-mode loop at 19 to 28 degrees
    With the refresh capacitors on the outputs in the amplify phase, the
    common-mode loop saw three times the coupling into cmc and crossed over
-   near 130 MHz, with 18.6 degrees at slow and 23.6 at typical (stability
-   bench, schematic). The fixed capacitor on cmc went from 100 fF to 0.3,
+   near 130 MHz, with 18.6 degrees at slow and 23.6 at typical (signoff sim
+   of the stability bench, schematic, one run a corner and size). The fixed capacitor on cmc went from 100 fF to 0.3,
    0.6 and then 1.2 pF (24 um square): 32.7, 42.6 and 54.9 degrees at
    typical, and 53 to 60 degrees at every corner with the last.
 
@@ -295,7 +295,14 @@ which they were met.
    start-up bench runs 3 us. The residue bench went from 5.1 to 4.3 us of
    simulated time and the supply bench from 4 to 3.2 us.
 
-4.21 Looser truncation tolerance rejected
+4.21 Offset figure that read zero
+   The first test-mode offset read 0 % FS in every sample: the deck's
+   measures named r1p and r1n created scalars that shadowed v(r1p) and
+   v(r1n), so the written integrator state was a constant. The measures have
+   other names now, and offset.py refuses a run whose fitted feedback step is
+   not within 20 % of Vref/4.
+
+4.22 Looser truncation tolerance rejected
    Trtol 10 in place of 7 cut the analysis time of a 0.6 us stage-pair run
    by 31 %, but the residue error at typical went from 0.065 to 0.111 % FS
    (signoff sim of the residue bench, schematic without wire loads, one run

@@ -215,4 +215,4 @@ measuring after eight cycles now, and the stability bench fell from a 3 GB
 deck to small decks of a few minutes. Device bypass is off in every deck,
 which costs about a fifth more than with it. A looser truncation tolerance
 was rejected because it doubled the residue error (design notes, section
-4.21).
+4.22).
