@@ -308,6 +308,26 @@ which they were met.
    (signoff sim of the residue bench, schematic without wire loads, one run
    each), so it was not taken.
 
+4.23 Where the probe's run time goes (open)
+   The whole CI took 107 to 110 minutes on eight cores against the 60 asked
+   of it, and the twelve probe runs are half of its run-minutes. The first
+   3 us of the probe deck at typical, run alone in ngspice with the sign-off's
+   start-up file (one thread) and ``.option acct``, took 370 s of analysis:
+   6,335 accepted and 2,390 rejected time points, 7.8 Newton iterations a
+   point, and 78 % of the time in loading the 1,150 transistors. In the test
+   mode part of a full run, 180 of the 209 time points of a cycle fall in the
+   8 ns after each clock edge, where the clock generator's delay chain, the
+   switch drivers and the quantizer switch one after another. Two levers were
+   tried on the same 3 us deck. Gear integration took 1.53 times as long
+   (11,418 accepted and 4,597 rejected points). An iteration limit of 30 per
+   time point in place of 10 changed no count at all, so every rejection
+   comes from the truncation error and none from a failed Newton loop. The
+   tolerances stay as they are (4.22, and device bypass was dropped for the
+   integrator states). The probe now asks for test mode at cycle 8, when the
+   stage has settled at slow (4.20), and not at cycle 14, which shortens each
+   run from 15.6 to 15.0 us of simulated time. The cost that is left is the
+   circuit's own sequence of edges, so the 60 minutes are not met.
+
 5. Drawn core
 =============
 
