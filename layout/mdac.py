@@ -23,11 +23,18 @@ import switches
 # the outputs and the supplies is the mirror image of the P half. The outputs
 # and the supplies run down the outer sides.
 
-# Channel tracks from the switch head up. BC lies above FT because its plate
-# line comes down beside the FT lane of the switches.
-CHANNEL      = ["FB", "BA", "BD", "BB", "FT", "BC", "VCMI"]
+# Channel tracks from the switch head up. Both top plates cross the channel
+# on met4, FT along the top track and SUM in one short jog, so that no
+# top-plate wire runs beside a bottom-plate track and the only crossings are
+# plate lines on met2 under met4. FT beside a Cs plate line adds to Cs
+# alone. BC lies above the jog, so that its plate line ends before it would
+# pass between the FT and SUM lanes of the switches.
+CHANNEL      = ["FB", "BA", "BD", "BB", "SUM", "BC", "VCMI", "FT"]
 TRACK_PITCH  = 0.8
 TRACK_WIDTH  = 0.4
+FT_DROP      = 0.6     # FT riser, out from the switch lane away from the BC line
+FT_WIDTH     = 0.3
+BC_TURN      = 0.6     # BC turns onto met3 this far past the FT riser
 HEAD_GAP     = 1.0     # switch head metal to the lowest track
 CAPS_GAP     = 0.8     # highest track to the foot of the plate lines
 
@@ -40,7 +47,7 @@ OTA_GAP      = 1.0     # sumn track to the OTA's bottom edge
 
 OUT_X        = -1.5    # output riser, from the switch array's west edge
 OUT_STACK    = 0.95    # output via stack, out from the OTA's side edge
-VCMI_X       = -3.9    # VCMI riser, from the capacitor array's west edge
+VCMI_X       = -2.35   # VCMI riser, from the OTA's west edge
 RISER_WIDTH  = 0.5
 VSS_X        = -4.0    # VSS spine, from the switch array's west edge
 SPINE_WIDTH  = 1.0
@@ -91,29 +98,42 @@ def center(shape):
 def draw_channel(top, switch_ports, cap_ports, tracks, head):
     """Bottom plates, feedback plates and both summing-node feeds of one side pair."""
     port_y = tracks[CHANNEL[-1]] + CAPS_GAP
+    jog = tracks["SUM"]
     for side, sign in (("P", -1), ("N", 1)):
+        drop = switch_ports["FT" + side][1] + sign * FT_DROP
 
         # plate lines: met2 down from the array, met3 across, met2 down to the switch
-        for net in ("BA", "BB", "BC", "BD", "FB", "FT"):
-            metal, shape = cap_ports[net + side]
+        for net in ("BA", "BB", "BC", "BD", "FB"):
+            _, shape = cap_ports[net + side]
             upper_x, _ = center(shape)
             _, lower_x, lower_y = switch_ports[net + side]
             y = tracks[net]
-            if metal == "met4":
-                top.rect("met4", dv.um(shape.left), y - 0.25, dv.um(shape.right), port_y + 0.4)
-                top.stack(upper_x, y, "met3", "met4")
-            else:
-                top.rect("met2", dv.um(shape.left), y - 0.185, dv.um(shape.right), port_y + 0.4)
-                dv.lane_via2(top.cell, upper_x, y)
-            top.horizontal("met3", y, upper_x, lower_x)
+            top.rect("met2", dv.um(shape.left), y - 0.185, dv.um(shape.right), port_y + 0.4)
+            turn = upper_x
+            if net == "BC":
+                turn = drop + sign * BC_TURN
+                top.horizontal("met2", y, upper_x, turn, 0.37)
+            dv.lane_via2(top.cell, turn, y)
+            top.horizontal("met3", y, turn, lower_x)
             dv.lane_via2(top.cell, lower_x, y)
             top.vertical("met2", lower_x, y, lower_y, dv.LANE)
 
-        # summing node: met4 down the axis, then over onto the switch lane
-        metal, shape = cap_ports["SUM" + side + " foot"]
+        # feedback top plate, all on met4
+        _, shape = cap_ports["FT" + side]
         upper_x, _ = center(shape)
-        _, lower_x, lower_y = switch_ports["SUM" + side]
-        jog = tracks["FT"]
+        _, lower_x, _ = switch_ports["FT" + side]
+        y = tracks["FT"]
+        top.rect("met4", dv.um(shape.left), y - 0.2, dv.um(shape.right), port_y + 0.4)
+        top.horizontal("met4", y, upper_x + sign * 0.3, drop - sign * 0.15, FT_WIDTH)
+        top.vertical("met4", drop, jog - 0.15, y + 0.15, FT_WIDTH)
+        top.horizontal("met4", jog, drop + sign * 0.15, lower_x - sign * 0.2, FT_WIDTH)
+        top.vertical("met4", lower_x, jog + 0.15, head - 0.55)
+        top.stack(lower_x, head - 0.3, "met2", "met4")
+
+        # summing node: met4 down the axis, then over onto the switch lane
+        _, shape = cap_ports["SUM" + side + " foot"]
+        upper_x, _ = center(shape)
+        _, lower_x, _ = switch_ports["SUM" + side]
         top.rect("met4", dv.um(shape.left), jog - 0.2, dv.um(shape.right), port_y + 0.4)
         top.horizontal("met4", jog, min(upper_x, lower_x) - 0.2, max(upper_x, lower_x) + 0.2)
         top.vertical("met4", lower_x, jog + 0.2, head - 0.55)
@@ -121,20 +141,19 @@ def draw_channel(top, switch_ports, cap_ports, tracks, head):
 
 
 def draw_vcmi(top, switch_ports, ota_ports, tracks):
-    """VCMI from the OTA's west edge down the side and along the top track to the axis.
+    """VCMI from the OTA's west edge down the side and along its track to the axis.
 
-    The track runs on past the axis by as much as it reaches before it, so
-    that it crosses the sumn feed as it crosses the sump feed.
+    The track runs on east of the axis as far as it reaches west, so that it
+    screens the N half's bottom-plate tracks from FT as it does the P half's.
     """
     metal, shape = ota_ports["VCMI"][0]
     x_ota, y_ota = dv.um(shape.left), dv.um(shape.center().y)
-    x = top.axis - caps.AXIS - caps.RIM + VCMI_X
+    x = x_ota + VCMI_X
     y = tracks["VCMI"]
     top.horizontal("met2", y_ota, x - 0.2, x_ota + 0.4)
     dv.lane_via2(top.cell, x, y_ota)
     top.vertical("met3", x, y - TRACK_WIDTH / 2, y_ota)
-    reach = top.axis - switch_ports["SUMP"][1] + 0.6
-    top.horizontal("met3", y, x - TRACK_WIDTH / 2, top.axis + reach)
+    top.horizontal("met3", y, x - TRACK_WIDTH / 2, top.mirror(x) + TRACK_WIDTH / 2)
     dv.lane_via2(top.cell, top.axis, y)
     top.vertical("met2", top.axis, y, switch_ports["VCMI"][2], dv.LANE)
 

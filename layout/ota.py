@@ -203,6 +203,12 @@ PAIRS = [("INP", "INN"), ("fn", "fp"), ("o1n", "o1p"), ("tn", "tp"), ("OUTP", "O
          ("zp", "zn"), ("s0p", "s0n"), ("s1p", "s1n"), ("cmfb_tp", "cmfb_tn"), ("cmfb_bp", "cmfb_bn")]
 POWER = ["VSS", "VDDA"]
 
+# High-impedance nets lie on narrow tracks and drops with a free track beside
+# them, and two beside a CMFB clock, because the dummies on cmc cancel only
+# the switches' own channel charge and not the wiring's.
+QUIET  = {"INP", "INN", "zp", "zn", "cmc", "cmfb_bp", "cmfb_bn"}
+CLOCKS = {"CMS", "CMA", "cmsb", "cmab"}
+
 # ----------------------------------------------------------------------------
 # Pitches and margins (um)
 # ----------------------------------------------------------------------------
@@ -217,7 +223,9 @@ TAP_Y         = -1.15
 TAP_METAL     = (-1.09, -0.80)
 TRACK_PITCH   = 0.6
 TRACK_WIDTH   = 0.4
+QUIET_TRACK   = 0.2
 DROP_WIDTH    = 0.5
+QUIET_DROP    = 0.3
 TOP_WIDTH     = 0.6
 MARGIN        = 0.7
 CAP_MARGIN    = 1.9
@@ -391,11 +399,12 @@ def draw_cap_band(scratch, groups):
 
 
 def nested(nets):
-    """Pairs nested about the middle with the inputs innermost, the rest between."""
+    """Pairs nested about the middle with the inputs innermost, the rest between, quiet nets last."""
     nets = set(nets)
     firsts = [a for a, b in reversed(PAIRS) if a in nets]
     seconds = [b for a, b in PAIRS if b in nets]
-    return firsts + sorted(nets - set(firsts) - set(seconds)) + seconds
+    rest = sorted(nets - set(firsts) - set(seconds), key=lambda net: (net in QUIET, net))
+    return firsts + rest + seconds
 
 
 def order_tracks(channel):
@@ -432,7 +441,19 @@ def order_tracks(channel):
                for a, xa in rising for b, xb in falling):
             spaced.append(None)
         spaced.append(upper_net)
-    return spaced
+    return spread(spaced)
+
+
+def spread(nets):
+    """Free places beside the quiet nets, in a list of tracks or trunks."""
+    placed = []
+    for net in nets:
+        if placed and net and placed[-1]:
+            pair = {net, placed[-1]}
+            if pair & QUIET:
+                placed += [None] * (2 if pair & CLOCKS else 1)
+        placed.append(net)
+    return placed
 
 
 # ----------------------------------------------------------------------------
@@ -585,7 +606,7 @@ class Block:
         seconds = {b for a, b in PAIRS}
         left += sorted(net for net in trunks if net not in RIGHT | seconds)
         right += sorted(net for net in trunks if net in RIGHT | seconds)
-        return left, right
+        return spread(left), spread(right)
 
     def point(self, band, x, y):
         p = band["trans"] * db.Point(dv.dbu(x), dv.dbu(y))
@@ -680,9 +701,11 @@ class Block:
                 ty = channel["tracks"][net]
                 left = min(xs) - 0.3 if min(xs) > 0.3 else min(xs)
                 right = max(xs) + 0.3 if max(xs) < self.width - 0.3 else max(xs)
-                self.rect("met2", net, left, ty - TRACK_WIDTH / 2, right, ty + TRACK_WIDTH / 2)
+                half = (QUIET_TRACK if net in QUIET else TRACK_WIDTH) / 2
+                self.rect("met2", net, left, ty - half, right, ty + half)
         for (net, x), ys in trunk_span.items():
-            self.rect("met3", net, x - DROP_WIDTH / 2, min(ys) - 0.25, x + DROP_WIDTH / 2, max(ys) + 0.25)
+            half = (QUIET_DROP if net in QUIET else DROP_WIDTH) / 2
+            self.rect("met3", net, x - half, min(ys) - 0.25, x + half, max(ys) + 0.25)
 
     def landing(self, net, x, ty, top):
         """Via down to the track, or a bridge to a landing of the net that is too close."""
@@ -698,13 +721,14 @@ class Block:
         self.stack(net, x, ty, "met2", top)
 
     def drop(self, term, x, y, ty):
+        half = (QUIET_DROP if term.net in QUIET else DROP_WIDTH) / 2
         if term.metal == "met1":
             self.stack(term.net, x, y, "met1", "met3")
             self.landing(term.net, x, ty, "met3")
-            self.rect("met3", term.net, x - DROP_WIDTH / 2, min(y, ty) - 0.25, x + DROP_WIDTH / 2, max(y, ty) + 0.25)
+            self.rect("met3", term.net, x - half, min(y, ty) - 0.25, x + half, max(y, ty) + 0.25)
         elif term.metal == "met3":
             self.landing(term.net, x, ty, "met3")
-            self.rect("met3", term.net, x - DROP_WIDTH / 2, min(y, ty) - 0.25, x + DROP_WIDTH / 2, max(y, ty) + 0.25)
+            self.rect("met3", term.net, x - half, min(y, ty) - 0.25, x + half, max(y, ty) + 0.25)
         else:
             self.landing(term.net, x, ty, "met4")
             self.rect("met4", term.net, x - TOP_WIDTH / 2, min(y, ty) - 0.25, x + TOP_WIDTH / 2, max(y, ty) + 0.25)

@@ -321,6 +321,10 @@ def draw_sum(cell):
     strap_left(wires, reset)
     wires.drop("VCMI", LANE_VCMI, reset.bottom, VCMI_Y)
 
+    # The VCMI lane runs on to the head as a screen. Without it FT faces the
+    # BD plate lane across the open band and adds 0.26 fF to that Cs unit.
+    wires.lane(LANE_VCMI, VCMI_Y, BOOT_TOP - 0.16)
+
     # The gate pad alone encloses these vias, to clear the SUM strap above.
     for dev in (reset, feedback):
         wires.via1(dev.right, dev.gate, pad=False)
