@@ -45,14 +45,28 @@ HELD = {
 }
 
 
-def inlined(path):
-    """Deck text with the benches' own includes pasted in and the cells' left out."""
+def subcircuits(text):
+    return set(name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I))
+
+
+def inlined(path, defined=None):
+    """Deck text with the benches' own includes pasted in.
+
+    A cell's include is left out where the sign-off netlist defines the
+    cell, and otherwise kept as an include of the cell's own file: the drawn
+    core's configuration supplies the stage alone and not its comparators.
+    """
+    if defined is None:
+        defined = subcircuits(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     lines = []
     for line in path.read_text().splitlines():
         found = re.match(r"\.include\s+(\S+)", line)
         if found and found[1].startswith("../cells/"):
+            cell = (path.parent / found[1]).resolve()
+            if not subcircuits(cell.read_text()) <= defined:
+                lines.append(f".include {cell}")
             continue
-        lines.extend(inlined(BENCHES / found[1]).splitlines() if found else [line])
+        lines.extend(inlined(path.parent / found[1], defined).splitlines() if found else [line])
     return "\n".join(lines)
 
 
@@ -63,8 +77,20 @@ def body(path):
     return text.replace("\n.end\n", "\n")
 
 
+def flat_names(text, defined):
+    """Inner nets of a stage by their extracted names where the stage is flat.
+
+    Magic names a net of a lower cell by its path within the stage, with
+    underscores, so xs1.xota.cmc becomes xs1.xota_cmc.
+    """
+    if "ota" in defined:
+        return text
+    return re.sub(r"\b(x\w+)\.(x\w+(?:\.\w+)+)", lambda found: f"{found[1]}.{found[2].replace('.', '_')}", text)
+
+
 def simulate(folder, name, title, text):
     deck = folder / f"{name}.sp"
+    text = flat_names(text, subcircuits(Path(os.environ["SIGNOFF_NETLIST"]).read_text()))
     header = f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
     # the corner's supplies come last, over the hand-run defaults of the bench files
     supply = f".param vdd={os.environ['SIGNOFF_VDD']} vddd={os.environ['SIGNOFF_VDDD']}"
@@ -133,7 +159,14 @@ def main():
     params = "\n".join(f".param {name}={value:.6g}" for name, value in levels.items())
     options = ".option rshunt=1e12"
     margins, held = {}, {}
+
+    # The common-mode loops of section E take the OTA as a cell of its own,
+    # which a flat extracted stage does not have, so they run on the
+    # schematic configuration alone.
+    flat = "ota" not in subcircuits(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     for key, loops in LOOPS.items():
+        if flat and key.startswith("E"):
+            continue
         text = f"{supply}\n{params}\n{options}\n{common}\n{parts[key]}\n{loop_control(key, HELD[key], loops, levels)}"
         output = simulate(folder, f"loop_{key.lower()}", f"BAOS stability loops {key}", text)
         found = dict(re.findall(r"^(held_\w+)_mv = (\S+)", output, re.M))
@@ -157,7 +190,8 @@ def main():
     print(f"pm_mdac_deg = {worst_margin(margins, ['a']):.2f}")
     print(f"pm_integrator_deg = {worst_margin(margins, ['b']):.2f}")
     print(f"pm_stage2_deg = {worst_margin(margins, ['c', 'd']):.2f}")
-    print(f"pm_cmfb_deg = {worst_margin(margins, ['e1', 'e2', 'e3']):.2f}")
+    if not flat:
+        print(f"pm_cmfb_deg = {worst_margin(margins, ['e1', 'e2', 'e3']):.2f}")
 
 
 if __name__ == "__main__":

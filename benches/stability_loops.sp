@@ -8,6 +8,8 @@
 
 .param cselt1=1 cselt0=0
 
+.include ../cells/mdac.sp
+.include ../cells/comparator.sp
 .include backend_load.sp
 
 vdda_ac vdda_ac 0 {vdd}

@@ -328,10 +328,37 @@ which they were met.
    run from 15.6 to 15.0 us of simulated time. The cost that is left is the
    circuit's own sequence of edges, so the 60 minutes are not met.
 
+4.24 Crossed corners outside CI
+   The block design benches and the stability bench ran once at eleven
+   corners that the supply and temperature ranges allow and the locked
+   corners leave out: ff at 1.62 V, hot and cold; ss at 1.98 V and -40 C;
+   ss with low resistors and capacitors at 1.62 V, cold and hot; ff with
+   high resistors and capacitors at 85 C, at 1.98 and 1.62 V; sf and fs at
+   1.62 V, cold and hot, with high resistors and capacitors. The start-up
+   bench ran at two of them (signoff sim with the corners added in a
+   throw-away configuration, schematic, one run each). Two rows miss. The
+   common-mode loop keeps 42.3 degrees at ss, 1.62 V, 85 C with low
+   capacitors, against 45, where slow_hot keeps 53.7: the smaller output
+   loads raise its crossover from 36 to 43 MHz. A 1.6 pF capacitor on cmc
+   gave 47.5 degrees there in one run, but it moves the output common mode
+   and the drawn OTA, so it is not taken yet. The start-up run at the same
+   corner counted 8 toggles of BIT against 10, with a live bitstream that
+   settles into 11100 for an input density of 0.594 (slow_hot counts 11);
+   the cause is not found. Both stand on the pending list. Against the
+   plan's block targets, which no row holds, the comparator took 2.19 ns to
+   resolve 5 mV at ss, -40 C with low capacitors (2.11), and the OTA swing
+   edge lies 0.21 to 0.23 V from the rails at every hot corner at 1.62 V, as
+   at slow_hot (1.5). The switches_ron design bench drives its test
+   currents into nodes that float until the switches close, so it read a
+   CFO resistance of 4.7 kohm at ff, -40 C; with the currents started after
+   the switches close CFO reads 190 to 410 ohm at every corner run. The
+   bootstrapped pair sees up to 2.25 V at ss, 1.98 V, -40 C, against 2.20 V
+   at fast.
+
 5. Drawn core
 =============
 
-5.1 Residue of the extracted core twice the limit (open)
+5.1 Residue of the extracted core twice the limit
    The drawn core passes DRC in both decks and LVS, but on its extracted
    netlist the residue bench reads 0.177 to 0.235 % FS over the corners, and
    3.6 % FS at the +-FS levels at slow, against 0.011 to 0.052 % FS on the
@@ -348,3 +375,28 @@ which they were met.
    every unit of the array the same plate-to-plate wiring and to size the
    CMFB for the extracted parasitics of cmc, bp and bn.
 
+5.2 Capacitor ratio and OTA wiring of the drawn core
+   Read net by net, the extracted netlist puts 3.25 to 3.38 fF between the
+   plates of every unit inside the array, Cs and Cf alike, so the array
+   alone holds Cs/Cf within 0.04 % and the cause named in 5.1 was misread.
+   The 0.54 % came from outside the array. In the channel below it the
+   feedback top plate FT ran on met3 beside the BB and BC tracks (1.35 and
+   1.82 fF), and in the switch array its lane faced the BD lane across an
+   open band (0.26 fF), all of it on Cs. FT now crosses the channel on met4
+   along a track of its own above the plate tracks and drops beside its
+   switch lane, so it meets plate lines only where they pass under it on
+   met2. The VCMI track runs as far east of the axis as west and screens
+   both halves alike, and the VCMI lane of the summing switches runs on to
+   the switch head as a screen. The extracted Cs/Cf is 1.00004 on both sides
+   (617.49 against 617.47 fF at typical MIM values).
+   In the OTA the inputs, zp, zn, cmc and the CMFB plates lie on 0.2 um
+   tracks with a free track beside them, two beside a CMFB clock. The
+   summing nodes went from 65 to 59 fF, zp and zn from about 41 to 29 fF,
+   cmc from 42.6 to 35.4 fF (3.5 fF of it to the clocks, from about 9), and
+   the CMFB plates from 22.1 and 17.4 to 17.4 and 14.2 fF. The core grew
+   from 80,579 to 84,107 um2.
+   The residue row on the extracted core reads 0.036 % FS at typical, 0.016
+   at slow, 0.015 at slow_hot and 0.032 at fast (signoff sim of the residue
+   bench in the drawn core's configuration, one run a corner). The output
+   common mode lies 18.5, 57.9, 20.4 and 12.4 mV from VCM at those corners,
+   so the project row cm_drawn stays on the pending list.

@@ -50,10 +50,13 @@ vlo  low 0 0
 * Test currents
 * ----------------------------------------------------------------------------
 
-icfo 0 fbp {itest}
-iina 0 bap {itest}
-idpb 0 bbp {itest}
-idnc 0 bcp {itest}
+* The currents start once the switches have closed. Into a node that floats
+* they would drive it to tens of volts, and its discharge at turn-on drained
+* the bootstrap capacitor at ff and -40 C.
+icfo 0 fbp pwl(0 0 30n 0 31n {itest})
+iina 0 bap pwl(0 0 30n 0 31n {itest})
+idpb 0 bbp pwl(0 0 30n 0 31n {itest})
+idnc 0 bcp pwl(0 0 30n 0 31n {itest})
 
 * ----------------------------------------------------------------------------
 * Switch array

@@ -1,0 +1,49 @@
+# ============================================================================
+# test_stability_deck.py: cell includes of the stability decks
+# ============================================================================
+
+import importlib.util
+from pathlib import Path
+
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
+spec = importlib.util.spec_from_file_location("stability", BENCHES / "stability.py")
+stability = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(stability)
+
+
+def tree(folder):
+    (folder / "cells").mkdir()
+    (folder / "benches").mkdir()
+    (folder / "cells" / "stage.sp").write_text(".subckt stage a b\n.ends\n")
+    (folder / "cells" / "slicer.sp").write_text(".subckt slicer a b\n.ends\n")
+    (folder / "benches" / "rig.sp").write_text("vref ref 0 1\n")
+    bench = folder / "benches" / "pair.sp"
+    bench.write_text("title\n.include ../cells/stage.sp\n.include ../cells/slicer.sp\n.include rig.sp\nx1 a b stage\n")
+    return bench
+
+
+def test_cells_of_the_netlist_are_left_out(tmp_path):
+    text = stability.inlined(tree(tmp_path), stability.subcircuits(".SUBCKT stage a b\n.ends\n"))
+    lines = text.splitlines()
+    assert not any("stage.sp" in line for line in lines)
+    assert f".include {(tmp_path / 'cells' / 'slicer.sp').resolve()}" in lines
+    assert "vref ref 0 1" in lines and "x1 a b stage" in lines
+
+
+def test_every_cell_is_kept_without_a_netlist_definition(tmp_path):
+    lines = stability.inlined(tree(tmp_path), set()).splitlines()
+    assert sum(line.startswith(".include") for line in lines) == 2
+    assert not any("rig.sp" in line for line in lines)
+
+
+def test_a_full_netlist_leaves_no_include(tmp_path):
+    netlist = ".subckt stage a b\n.ends\n.subckt SLICER a b\n.ends\n"
+    lines = stability.inlined(tree(tmp_path), stability.subcircuits(netlist)).splitlines()
+    assert not any(line.startswith(".include") for line in lines)
+
+
+def test_inner_nets_take_their_extracted_names_in_a_flat_stage():
+    text = "xh1 xs1.xota.cmc out hold\nlet g = v(xs2.xsw.xcfop.gate) - v(xs2.sump)\n"
+    flat = stability.flat_names(text, {"mdac", "comparator"})
+    assert "xs1.xota_cmc" in flat and "v(xs2.xsw_xcfop_gate)" in flat and "v(xs2.sump)" in flat
+    assert stability.flat_names(text, {"mdac", "ota", "comparator"}) == text

@@ -22,8 +22,9 @@ bitstream (and, once the decimator exists, its DC word) on one digital pin.
 Each `mdac` holds a fully differential two-stage Miller OTA with a
 switched-capacitor CMFB and a Miller bank on CSEL[1:0], four sampling and four
 feedback `cap_mim_m3_1` units per side, and bootstrapped NMOS switches. The
-stage-1 core is drawn by one klayout.db script (`make layout`), and every
-bench simulates its extracted netlist in both stages. In
+stage-1 core is drawn by one klayout.db script (`make layout`). The drawn
+core's configuration simulates its extracted netlist in both stages, and the
+front end's benches simulate the schematic. In
 test mode stage 1 samples on unit A alone and feeds back y through it onto
 four units of Cf (a1 = b1 = 1/4), stage 2 integrates with c1 = 1 and a2 = 1/2,
 and the quantizer's decision is held in clkgen's y register.
