@@ -400,3 +400,16 @@ which they were met.
    bench in the drawn core's configuration, one run a corner). The output
    common mode lies 18.5, 57.9, 20.4 and 12.4 mV from VCM at those corners,
    so the project row cm_drawn stays on the pending list.
+
+5.3 Phase margins of the extracted stage (open)
+   The stability bench now also runs in the drawn core's configuration,
+   with both stages extracted. The common-mode loops of its section E take
+   the OTA as a cell of their own, which a flat extracted stage lacks, so
+   they run in the front end's configuration alone. At fast the extracted
+   stage keeps 71.3 degrees in the MDAC and 81.6 in the integrator
+   configuration. At typical and slow the bench stops before any margin,
+   because the operating point of a loop instance lies 13.8 and 22.1 mV in
+   common mode from the held level of the transient, against 10 mV: the
+   transient carries the extracted stage's common-mode error of 5.2, which
+   no DC operating point reproduces (signoff sim of the stability bench, one
+   run a corner). Both rows wait on that error.
