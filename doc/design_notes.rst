@@ -48,6 +48,37 @@ which they were met.
    With 10 pF it was still 1.04 mV off after 10 ns. 20 pF of MIM gives
    0.13 mV at typical and 0.49 mV at slow in the ota_vcmi design bench.
 
+1.9 Stage-1 offset under mismatch (open)
+   The offset bench read a sigma of 9.24 mV over 16 samples at typical, and
+   12 samples missed the test-mode row, the worst at 3.39 % FS. The
+   ota_offset design bench puts a source in series with each gate of the
+   core, closes a unity loop with an ideal common-mode servo and weighs each
+   sensitivity by the kit's Pelgrom sigma. The core gives 5.58 mV at
+   typical, of which the top sources give 61 %, the fold sinks 31 % and the
+   input pair 8 %; thirty mismatch runs of the same deck give 5.48 mV, and
+   the clocked CMFB with its own mismatch moves three seeds by less than
+   1 uV. A 2 mV source at the pair's gates gives 2.82 mV of offset_mv and
+   8.69 mV of test offset, so the two figures are 1.41 and 4.35 times the
+   OTA offset: the pair's gate capacitance of about 0.5 pF a side on the
+   summing node raises the test-mode factor well above the 2.3 of the
+   architecture's estimate.
+   Longer top sources load vcmp, the mirror pole of the common-mode loop:
+   at 16/2 its margin fell to 9 degrees at slow_hot, and at 3/0.75 to 47.8
+   degrees at fast with the sources at the edge of triode at slow. Longer
+   fold sinks need longer IBIAS mirrors, which left 213 mV on the tail at
+   slow against 215. The pair and the CMFB reference's input fingers now
+   have L = 1 um. The OTA offset falls to 4.69 mV and the two factors to
+   1.20 and 2.66. Over the first four samples the offset sigma fell from
+   7.04 to 4.65 mV and the worst test offset from 3.10 to 1.45 % FS (signoff
+   sim of the offset bench, typical, 4 samples); the phase margins rose at
+   typical, fast and slow_hot, the tail at slow went from 216 to 306 mV, and
+   the stage-1 common mode at slow from 10.15 to 9.03 mV (residue bench,
+   one run). This is the first attempt. The row still misses by about three
+   times, which sizing does not reach, and the next attempt is offset
+   cancellation in test mode, either by autozeroing the stage-1 OTA in
+   phase 1 on a storage capacitor of its own or by chopping the probe
+   between frames.
+
 2. Switches and comparator
 ==========================
 

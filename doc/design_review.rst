@@ -208,7 +208,12 @@ the project's own configuration.
    * - F7
      - Probe offset under mismatch estimated at 9.5 mV sigma against 8 mV.
      - serious
-     - Not fixed yet: the dominant devices have not been identified.
+     - Partly fixed: the ota_offset design bench ranks the top sources
+       (61 %) and fold sinks (31 %) first, and the summing node's gate load
+       makes the test-mode offset 4.35 times the OTA offset; the input pair
+       at L = 1 um lowers that factor to 2.66 (design notes 1.9). The row
+       still misses, and offset cancellation in test mode is the next
+       attempt.
      - project row offset_test (offset bench, test-mode integrator, 16
        samples, every sample within 0.5 % FS); ``make probe-offset`` runs the
        probe at x = 0 over five samples.

@@ -104,20 +104,24 @@ with its controls on the south edge, the capacitor array above it with the
 sampling and feedback units of both sides in one array inside a ring of
 dummies, and the OTA on top, all mirrored about one vertical axis. It passes
 the kit's KLayout DRC deck, Magic's DRC and LVS, and is extracted with
-capacitance only (`signoff run signoff/mdac.toml --only drc,lvs,pex` on
-commit 8114b18).
+capacitance only (`signoff run signoff/mdac.toml --only drc,lvs,pex`).
 
 | Figure | Value |
 |---|---|
-| size | 232.05 x 347.25 um |
-| area (`mdac.area_um2`) | 80,579 um2 |
-| wiring capacitance (`mdac.wiring_fF`) | 2,746 fF |
+| size | 232.05 x 362.45 um |
+| area | 84,107 um2 |
+| wiring capacitance | 2,703 fF |
 
 ![Stage-1 core layout](doc/mdac_layout.png)
 
-On its extracted netlist the core misses the residue row (pending list), so
-the front end's benches still simulate the schematic with its estimated wire
-loads.
+The drawn core's configuration (`signoff/mdac.toml`) simulates the extracted
+netlist in both stages of the stage pair. It holds the residue row, phase
+margins in the MDAC and integrator configurations and the output common mode,
+and its planted fault is a layout slip that LVS passes: full met4 plates over
+the P-side sampling units (`tests/faults/cs_full_met4.patch`), which the
+residue row at typical must catch. The front end's benches simulate the
+schematic with its estimated wire loads, since the extracted stage runs about
+twice as long and the whole CI is already near its time limit.
 
 ## 4. Pins
 
