@@ -313,7 +313,11 @@ which they were met.
    10.88 mV at fast, against 10 mV (verification run of .ci/run on commit
    8114b18, residue and chain benches, schematic). The CMFB reference alone
    leaves +5.7 mV at slow with an ideal servo, and the larger capacitor on
-   cmc of 4.16a shifted the rest. Both rows stay on the pending list.
+   cmc of 4.17 shifted the rest. With the input pair at L = 1 um (1.9) the
+   stage-1 common mode reads 5.2 mV at typical, 9.0 at slow, 8.0 at
+   slow_hot and 4.6 at fast (residue bench, one run a corner), so row
+   cm_stage1 is met. Stage 2's reads 11.25 mV at fast (chain bench, one
+   run), and row cm_pipeline stays on the pending list.
 
 4.19 Equal times in a wrdata table
    Near an edge ngspice takes steps shorter than the nine digits that wrdata
@@ -385,6 +389,18 @@ which they were met.
    the switches close CFO reads 190 to 410 ohm at every corner run. The
    bootstrapped pair sees up to 2.25 V at ss, 1.98 V, -40 C, against 2.20 V
    at fast.
+
+4.25 Supply row missed at slow in one mismatch sample
+   The supply bench read 0.599 mV at slow in sample 4 against 0.5 mV, with
+   every edge position at 0.53 to 0.60 mV (verification run of .ci/run on
+   commit 8114b18). Cycle by cycle, that sample's residue sits 0.55 mV
+   lower in each cycle that ends with VDDA high and returns in each cycle
+   that ends with it low, so the shift is a static supply sensitivity of
+   the sample's offset, not an edge effect. It scales with the offset, and
+   the shorter input pair of 1.9 brings it to 0.438 mV, with the ten
+   samples at slow between 0.159 and 0.438 mV (signoff sim of the supply
+   bench at slow, ten samples). The guard row that held the other corners
+   while the row was pending is gone.
 
 5. Drawn core
 =============
