@@ -25,8 +25,8 @@ rinn inns vinn 100
 vrst rsts 0 pwl(0 0 150n 0 150.2n {vddd})
 rrst rsts rst_n 100
 * Test mode is asked for once the supplies and the CMFB have settled, which
-* takes about eight cycles at slow.
-vten tens 0 pwl(0 0 830n 0 830.2n {vddd})
+* takes about 15 cycles at slow.
+vten tens 0 pwl(0 0 1430n 0 1430.2n {vddd})
 rten tens test_en 100
 vcs1 csel1 0 {cselt1*vddd}
 vcs0 csel0 0 {cselt0*vddd}
@@ -38,7 +38,7 @@ xdut vdda vddd 0 vinp vinn vcm refp refn ibias1 ibias2 clk rst_n test_en
 * Run: 2 synchroniser cycles, 12 settling bits and a 128-bit frame
 * ----------------------------------------------------------------------------
 
-.tran 0.1n 15u 0 10n
+.tran 0.1n 15.6u 0 10n
 
 .control
 save v(clk) v(bit) v(test_on) v(refp) v(refn) v(vcm) v(xdut.r1p) v(xdut.r1n) v(resp) v(resn) v(xdut.xs2.ftp)
@@ -48,8 +48,8 @@ save v(clk) v(bit) v(test_on) v(refp) v(refn) v(vcm) v(xdut.r1p) v(xdut.r1n) v(r
 run
 
 * floating Cf plates of stage 2 while it samples
-meas tran cf2_top_min min v(xdut.xs2.ftp) from=1.1u to=15u
-meas tran cf2_top_max max v(xdut.xs2.ftp) from=1.1u to=15u
+meas tran cf2_top_min min v(xdut.xs2.ftp) from=1.7u to=15.6u
+meas tran cf2_top_max max v(xdut.xs2.ftp) from=1.7u to=15.6u
 
 * Gate drive of each switch that ends phase 2, at the device: gate less
 * the level it passes for an NMOS, REFP less the gate for the DAC PMOS. A

@@ -20,8 +20,8 @@ xmncn   vcn   vcn   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 p
 * CMFB reference, a half first stage at half the current
 xmri1   ri    vbp   VDDA  VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58        $ one tail finger
 xmri2   ri    vbp   VDDA  VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58        $ one tail finger
-xmrin1  rs    VCMI  ri    ri   sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ one input finger, as long as xmip
-xmrin2  rs    VCMI  ri    ri   sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ one input finger, as long as xmip
+xmrin1  rs    VCMI  ri    ri   sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ one input finger
+xmrin2  rs    VCMI  ri    ri   sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ one input finger
 xmrs1   rs    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ one sink finger
 xmrs2   rs    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ one sink finger
 xmrs3   rs    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ one sink finger
@@ -53,14 +53,14 @@ xmt5    tail  vbp   VDDA  VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 
 xmt6    tail  vbp   VDDA  VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58        $ 60 uA tail in eight fingers
 xmt7    tail  vbp   VDDA  VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58        $ 60 uA tail in eight fingers
 xmt8    tail  vbp   VDDA  VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58        $ 60 uA tail in eight fingers
-xmip1   fn    INP   tail  tail sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ short for less gate load on the summing node
-xmip2   fn    INP   tail  tail sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ short for less gate load on the summing node
-xmip3   fn    INP   tail  tail sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ short for less gate load on the summing node
-xmip4   fn    INP   tail  tail sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ short for less gate load on the summing node
-xmin1   fp    INN   tail  tail sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ matched to xmip
-xmin2   fp    INN   tail  tail sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ matched to xmip
-xmin3   fp    INN   tail  tail sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ matched to xmip
-xmin4   fp    INN   tail  tail sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ matched to xmip
+xmip1   fn    INP   tail  tail sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ large area for flicker and offset
+xmip2   fn    INP   tail  tail sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ large area for flicker and offset
+xmip3   fn    INP   tail  tail sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ large area for flicker and offset
+xmip4   fn    INP   tail  tail sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ large area for flicker and offset
+xmin1   fp    INN   tail  tail sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ matched to xmip
+xmin2   fp    INN   tail  tail sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ matched to xmip
+xmin3   fp    INN   tail  tail sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ matched to xmip
+xmin4   fp    INN   tail  tail sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ matched to xmip
 xmsn1   fn    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ 75 uA fold sink in six fingers, above the 60 uA tail
 xmsn2   fn    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ 75 uA fold sink in six fingers, above the 60 uA tail
 xmsn3   fn    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ 75 uA fold sink in six fingers, above the 60 uA tail

@@ -67,14 +67,19 @@ which they were met.
    degrees at fast with the sources at the edge of triode at slow. Longer
    fold sinks need longer IBIAS mirrors, which left 213 mV on the tail at
    slow against 215. The pair and the CMFB reference's input fingers now
-   have L = 1 um. The OTA offset falls to 4.69 mV and the two factors to
-   1.20 and 2.66. Over the first four samples the offset sigma fell from
+   were tried at L = 1 um. The OTA offset falls to 4.69 mV and the two
+   factors to 1.20 and 2.66. Over the first four samples the offset sigma fell from
    7.04 to 4.65 mV and the worst test offset from 3.10 to 1.45 % FS (signoff
    sim of the offset bench, typical, 4 samples); the phase margins rose at
    typical, fast and slow_hot, the tail at slow went from 216 to 306 mV, and
    the stage-1 common mode at slow from 10.15 to 9.03 mV (residue bench,
-   one run). This is the first attempt. The row still misses by about three
-   times, which sizing does not reach, and the next attempt is offset
+   one run). Over all 16 samples 8 still missed, the worst at 1.45 % FS,
+   and the stage-2 floating Cf plate of the probe fell to 0.079 V at
+   typical and +0.6, against the 0.1 V of row cf_plate_low (verification run
+   of .ci/run on commit 3a8ae86), so the pair is back at L = 2 um until the
+   plate's cause is known. This is the first attempt. The row misses by
+   about three times even with the shorter pair, which sizing does not
+   reach, and the next attempt is offset
    cancellation in test mode, either by autozeroing the stage-1 OTA in
    phase 1 on a storage capacitor of its own or by chopping the probe
    between frames.
@@ -314,10 +319,10 @@ which they were met.
    8114b18, residue and chain benches, schematic). The CMFB reference alone
    leaves +5.7 mV at slow with an ideal servo, and the larger capacitor on
    cmc of 4.17 shifted the rest. With the input pair at L = 1 um (1.9) the
-   stage-1 common mode reads 5.2 mV at typical, 9.0 at slow, 8.0 at
-   slow_hot and 4.6 at fast (residue bench, one run a corner), so row
-   cm_stage1 is met. Stage 2's reads 11.25 mV at fast (chain bench, one
-   run), and row cm_pipeline stays on the pending list.
+   stage-1 common mode read 5.2 mV at typical, 9.0 at slow, 8.0 at slow_hot
+   and 4.6 at fast (residue bench, one run a corner) and stage 2's 11.25 mV
+   at fast (chain bench), but that pair is not taken. Both rows stay on the
+   pending list.
 
 4.19 Equal times in a wrdata table
    Near an edge ngspice takes steps shorter than the nine digits that wrdata
@@ -358,10 +363,11 @@ which they were met.
    time point in place of 10 changed no count at all, so every rejection
    comes from the truncation error and none from a failed Newton loop. The
    tolerances stay as they are (4.22, and device bypass was dropped for the
-   integrator states). The probe now asks for test mode at cycle 8, when the
-   stage has settled at slow (4.20), and not at cycle 14, which shortens each
-   run from 15.6 to 15.0 us of simulated time. The cost that is left is the
-   circuit's own sequence of edges, so the 60 minutes are not met.
+   integrator states). Asking for test mode at cycle 8 and not 14 shortens a
+   probe run from 15.6 to 15.0 us of simulated time, but it was verified
+   only together with the shorter input pair of 1.9, so the probe still
+   starts test mode at cycle 14. The cost that is left is the circuit's own
+   sequence of edges, so the 60 minutes are not met.
 
 4.24 Crossed corners outside CI
    The block design benches and the stability bench ran once at eleven
@@ -390,17 +396,17 @@ which they were met.
    bootstrapped pair sees up to 2.25 V at ss, 1.98 V, -40 C, against 2.20 V
    at fast.
 
-4.25 Supply row missed at slow in one mismatch sample
+4.25 Supply row missed at slow in one mismatch sample (open)
    The supply bench read 0.599 mV at slow in sample 4 against 0.5 mV, with
    every edge position at 0.53 to 0.60 mV (verification run of .ci/run on
    commit 8114b18). Cycle by cycle, that sample's residue sits 0.55 mV
    lower in each cycle that ends with VDDA high and returns in each cycle
    that ends with it low, so the shift is a static supply sensitivity of
    the sample's offset, not an edge effect. It scales with the offset, and
-   the shorter input pair of 1.9 brings it to 0.438 mV, with the ten
+   the shorter input pair of 1.9 brought it to 0.438 mV, with the ten
    samples at slow between 0.159 and 0.438 mV (signoff sim of the supply
-   bench at slow, ten samples). The guard row that held the other corners
-   while the row was pending is gone.
+   bench at slow, ten samples), but that pair is not taken, so the row and
+   its guard row supply_met stay.
 
 5. Drawn core
 =============
@@ -446,7 +452,11 @@ which they were met.
    at slow, 0.015 at slow_hot and 0.032 at fast (signoff sim of the residue
    bench in the drawn core's configuration, one run a corner). The output
    common mode lies 18.5, 57.9, 20.4 and 12.4 mV from VCM at those corners,
-   so the project row cm_drawn stays on the pending list.
+   so the project row cm_drawn stays on the pending list. With the input
+   pair at L = 1 um (1.9, not taken) the residue row read 0.026 % FS at
+   typical, 0.013 at slow, 0.009 at slow_hot and 0.043 at fast, and the
+   common mode 19.0, 20.5, 24.7 and 10.4 mV (verification run of .ci/run on
+   commit 3a8ae86, drawn core's configuration).
 
 5.3 Phase margins of the extracted stage (open)
    The stability bench now also runs in the drawn core's configuration,
@@ -454,9 +464,17 @@ which they were met.
    the OTA as a cell of their own, which a flat extracted stage lacks, so
    they run in the front end's configuration alone. At fast the extracted
    stage keeps 71.3 degrees in the MDAC and 81.6 in the integrator
-   configuration. At typical and slow the bench stops before any margin,
+   configuration, and 72.6 and 85.7 with the input pair at L = 1 um of 1.9
+   (verification run of .ci/run on commit 3a8ae86). At typical and slow the bench stops before any margin,
    because the operating point of a loop instance lies 13.8 and 22.1 mV in
    common mode from the held level of the transient, against 10 mV: the
    transient carries the extracted stage's common-mode error of 5.2, which
    no DC operating point reproduces (signoff sim of the stability bench, one
-   run a corner). Both rows wait on that error.
+   run a corner). The verification run of .ci/run on commit 3a8ae86, with
+   the bench and its two rows in the drawn core's configuration, had not
+   finished its planted faults after 110 minutes on eight cores, close to
+   CI's 120, so the bench left that
+   configuration again: it judged one corner of four and took 20
+   run-minutes. stability.py still takes a flat stage, so the bench runs on
+   the drawn core from a configuration that adds it, and it is to return
+   once the common-mode error is mended.

@@ -210,10 +210,10 @@ the project's own configuration.
      - serious
      - Partly fixed: the ota_offset design bench ranks the top sources
        (61 %) and fold sinks (31 %) first, and the summing node's gate load
-       makes the test-mode offset 4.35 times the OTA offset; the input pair
-       at L = 1 um lowers that factor to 2.66 (design notes 1.9). The row
-       still misses, and offset cancellation in test mode is the next
-       attempt.
+       makes the test-mode offset 4.35 times the OTA offset. An input pair
+       at L = 1 um lowered that factor to 2.66 but moved a Cf plate below
+       its row and is not taken (design notes 1.9). The row misses, and
+       offset cancellation in test mode is the next attempt.
      - project row offset_test (offset bench, test-mode integrator, 16
        samples, every sample within 0.5 % FS); ``make probe-offset`` runs the
        probe at x = 0 over five samples.

@@ -43,7 +43,7 @@ open stand in `signoff/pending` with their reasons.
 | Row | Limit | Worst | Where | Status | Netlist |
 |---|---|---|---|---|---|
 | residue | <= 0.1 % FS | 0.052 % FS | fast (0.048 typical, 0.018 slow_hot, 0.011 slow) | met | schematic |
-| residue (mdac) | <= 0.1 % FS | 0.235 % FS | fast (0.201 typical, 0.182 slow, 0.177 slow_hot) | open | extracted |
+| residue (mdac) | <= 0.1 % FS | 0.036 % FS | typical (0.032 fast, 0.016 slow, 0.015 slow_hot), signoff sim of the residue bench in the drawn core's configuration after the verification run, one run a corner | met | extracted |
 | chain | <= 0.1 % FS | 0.072 % FS | slow (0.034 fast, 0.025 typical, 0.016 slow_hot) | met | schematic |
 | chain_typ | <= 0.1 % FS | 0.025 % FS | typical | met | schematic |
 | probe | <= 0.5 % FS | 0.029 % FS | slow and fast, x = +-0.6 | met | schematic |
@@ -91,9 +91,14 @@ because the pending list lacked five rows that the run found unmet (supply at
 slow, cm_stage1, cm_pipeline, cm_test and offset_test). Those rows were then
 added with their figures, together with the project row supply_met, which
 holds the supply row at the corners where it is met in the same runs, and
-nothing else changed in the circuits or benches. The whole run was not
-repeated, so the SIGNOFF OPEN that both configurations should now end in is
-expected, not observed.
+nothing else changed in the circuits or benches; CI then passed on commit
+1b8322b in 108 minutes. A second verification run, on commit 3a8ae86 with
+the stage-1 input pair at L = 1 um, met the supply and cm_stage1 rows but
+missed cf_plate_low (0.079 V at typical, x = +0.6), and it had not finished
+after 110 minutes, so the pair and the probe's earlier test entry went back
+to the landed ones (design notes, sections 1.9 and 4.23). The drawn core's
+residue row has since been met on its extracted netlist, and the front end's
+circuits and benches are those of commit 1b8322b.
 
 ## 3. Drawn stage-1 core
 
@@ -110,14 +115,13 @@ capacitance only (`signoff run signoff/mdac.toml --only drc,lvs,pex`).
 |---|---|
 | size | 232.05 x 362.45 um |
 | area | 84,107 um2 |
-| wiring capacitance | 2,703 fF |
+| wiring capacitance | 2,741 fF |
 
 ![Stage-1 core layout](doc/mdac_layout.png)
 
 The drawn core's configuration (`signoff/mdac.toml`) simulates the extracted
-netlist in both stages of the stage pair. It holds the residue row, phase
-margins in the MDAC and integrator configurations and the output common mode,
-and its planted fault is a layout slip that LVS passes: full met4 plates over
+netlist in both stages of the stage pair. It holds the residue row and the
+output common mode, and its planted fault is a layout slip that LVS passes: full met4 plates over
 the P-side sampling units (`tests/faults/cs_full_met4.patch`), which the
 residue row at typical must catch. The front end's benches simulate the
 schematic with its estimated wire loads, since the extracted stage runs about
