@@ -176,8 +176,10 @@ Run the tests of the measurement code:
 
 `make layout` draws the stage-1 core into `build/layout/`, `make sim
 BENCH=name` runs any bench at one corner, `make design DESIGN=name` runs a
-block design bench from `benches/design/`, `make probe-offset` runs the probe
-at x = 0 over five mismatch samples, `make signoff` draws the core and runs
+block design bench from `benches/design/` (`python3
+benches/design/ota_offset.py` ranks the OTA's offset contributors), `make
+probe-offset` runs the probe at x = 0 over five mismatch samples, `make
+signoff` draws the core and runs
 the whole sign-off of `signoff/mdac.toml` and `signoff/baos.toml`, and `bash
 .ci/run` does what CI does.
 
