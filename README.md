@@ -43,7 +43,7 @@ open stand in `signoff/pending` with their reasons.
 | Row | Limit | Worst | Where | Status | Netlist |
 |---|---|---|---|---|---|
 | residue | <= 0.1 % FS | 0.052 % FS | fast (0.048 typical, 0.018 slow_hot, 0.011 slow) | met | schematic |
-| residue (mdac) | <= 0.1 % FS | 0.036 % FS | typical (0.032 fast, 0.016 slow, 0.015 slow_hot), signoff sim of the residue bench in the drawn core's configuration after the verification run, one run a corner | met | extracted |
+| residue (mdac) | <= 0.1 % FS | 0.036 % FS | typical (0.032 fast, 0.016 slow, 0.015 slow_hot), `signoff run signoff/mdac.toml` in a fresh clone of commit 0cf70c6 | met | extracted |
 | chain | <= 0.1 % FS | 0.072 % FS | slow (0.034 fast, 0.025 typical, 0.016 slow_hot) | met | schematic |
 | chain_typ | <= 0.1 % FS | 0.025 % FS | typical | met | schematic |
 | probe | <= 0.5 % FS | 0.029 % FS | slow and fast, x = +-0.6 | met | schematic |
