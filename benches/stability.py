@@ -2,6 +2,7 @@
 # stability.py: loop gains of both stages and the common-mode loops
 # ============================================================================
 
+import functools
 import math
 import os
 import re
@@ -49,6 +50,11 @@ def subcircuits(text):
     return set(name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I))
 
 
+@functools.cache
+def netlist_cells():
+    return frozenset(subcircuits(Path(os.environ["SIGNOFF_NETLIST"]).read_text()))
+
+
 def inlined(path, defined=None):
     """Deck text with the benches' own includes pasted in.
 
@@ -57,7 +63,7 @@ def inlined(path, defined=None):
     core's configuration supplies the stage alone and not its comparators.
     """
     if defined is None:
-        defined = subcircuits(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+        defined = netlist_cells()
     lines = []
     for line in path.read_text().splitlines():
         found = re.match(r"\.include\s+(\S+)", line)
@@ -90,7 +96,7 @@ def flat_names(text, defined):
 
 def simulate(folder, name, title, text):
     deck = folder / f"{name}.sp"
-    text = flat_names(text, subcircuits(Path(os.environ["SIGNOFF_NETLIST"]).read_text()))
+    text = flat_names(text, netlist_cells())
     header = f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
     # the corner's supplies come last, over the hand-run defaults of the bench files
     supply = f".param vdd={os.environ['SIGNOFF_VDD']} vddd={os.environ['SIGNOFF_VDDD']}"
@@ -163,7 +169,7 @@ def main():
     # The common-mode loops of section E take the OTA as a cell of its own,
     # which a flat extracted stage does not have, so they run on the
     # schematic configuration alone.
-    flat = "ota" not in subcircuits(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    flat = "ota" not in netlist_cells()
     for key, loops in LOOPS.items():
         if flat and key.startswith("E"):
             continue
