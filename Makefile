@@ -7,7 +7,7 @@ PYTHON ?= python3
 CONFIG := signoff/baos.toml
 CORNER ?= typical
 
-.PHONY: all test sim design sources layout probe-offset signoff pending clean
+.PHONY: all test sim design sources layout probe-offset decimator cosim-check datasheet signoff pending clean
 
 all: test signoff
 
@@ -44,6 +44,22 @@ layout:
 # the probe at x = 0 over five mismatch samples at typical; not part of CI
 probe-offset:
 	signoff sim $(CONFIG) probe --corner typical --samples 5 --at xin=0
+
+# decimator bench and its flow by hand, in build/ (signoff runs them too)
+decimator:
+	mkdir -p build/decimator/rtl build/decimator/flow
+	SIGNOFF_DIR=$(CURDIR)/build/decimator/rtl $(PYTHON) tb/decimator_rtl.py
+	SIGNOFF_DIR=$(CURDIR)/build/decimator/flow $(PYTHON) flow/decimator_flow.py
+
+# the co-simulation wrapper in ngspice alone, on a fixed bit pattern
+cosim-check:
+	mkdir -p build/cosim_check
+	$(PYTHON) tb/cosim_check.py build/cosim_check
+
+# datasheet plots and results table from the last whole run (needs matplotlib)
+datasheet:
+	$(PYTHON) doc/plots.py build/signoff --out doc
+	$(PYTHON) doc/results.py build/signoff $$(git rev-parse --short HEAD)
 
 # Whole sign-off of both configurations, side by side so that the drawn
 # core's four runs fill the cores that the front end's last runs leave idle.

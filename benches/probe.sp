@@ -35,21 +35,36 @@ xdut vdda vddd 0 vinp vinn vcm refp refn ibias1 ibias2 clk rst_n test_en
 + csel1 csel0 resp resn d1h d1l d2h d2l d3h d3l bit test_on frontend
 
 * ----------------------------------------------------------------------------
-* Run: 2 synchroniser cycles, 12 settling bits and a 128-bit frame
+* Decimator on BIT, in co-simulation
 * ----------------------------------------------------------------------------
 
-.tran 0.1n 15.6u 0 10n
+* One threshold at mid-rail: a band between in_low and in_high lets each
+* edge pass through an unknown level, which the RTL sees as a second edge.
+adigin [clk rst_n test_on bit] [dclk drst dtest dbit] bridge_in
+.model bridge_in adc_bridge(in_low={vddd/2} in_high={vddd/2})
+adecim [dclk drst dtest dbit] [dout] decimator
+.model decimator d_cosim(simulation="ivlng" sim_args=["decimator.vvp"])
+adigout [dout] [test_out] bridge_out
+.model bridge_out dac_bridge(out_low=0 out_high={vddd})
+rtest test_out 0 1meg
+
+* ----------------------------------------------------------------------------
+* Run: 2 synchroniser cycles, 12 settling bits, a 128-bit frame and its
+* 15-bit serial word, 172 cycles in all
+* ----------------------------------------------------------------------------
+
+.tran 0.1n 17.2u 0 10n
 
 .control
-save v(clk) v(bit) v(test_on) v(refp) v(refn) v(vcm) v(xdut.r1p) v(xdut.r1n) v(resp) v(resn) v(xdut.xs2.ftp)
+* Any XSPICE device lowers the truncation tolerance of the whole circuit
+* from 7 to 1, a finer time step than every other bench takes. The
+* decimator's events set their own breakpoints, so trtol stays at 7.
+set xtrtol=7
+save v(clk) v(bit) v(test_on) v(test_out) v(refp) v(refn) v(vcm) v(xdut.r1p) v(xdut.r1n) v(resp) v(resn) v(xdut.xs2.ftp)
 + v(xdut.top2) v(xdut.xs2.vcmi) v(xdut.cft1) v(xdut.xs1.vcmi)
 + v(xdut.xs1.xsw.xcfop.gate) v(xdut.xs1.xsw.dpab) v(xdut.dna1)
 + v(xdut.xs2.xsw.dpab) v(xdut.dna2)
 run
-
-* floating Cf plates of stage 2 while it samples
-meas tran cf2_top_min min v(xdut.xs2.ftp) from=1.7u to=15.6u
-meas tran cf2_top_max max v(xdut.xs2.ftp) from=1.7u to=15.6u
 
 * Gate drive of each switch that ends phase 2, at the device: gate less
 * the level it passes for an NMOS, REFP less the gate for the DAC PMOS. A
@@ -71,7 +86,9 @@ let p2 = v(refp) - v(xdut.xs2.xsw.dpab)
 let dac2 = (n2 + p2 + abs(n2 - p2))/2
 let cm1 = (v(xdut.r1p) + v(xdut.r1n))/2 - v(vcm)
 let cm2 = (v(resp) + v(resn))/2 - v(vcm)
-wrdata probe.txt clk bit test_on top2 cft1 cfo1 dac1 dac2 cm1 cm2
+let test_out = v(test_out)
+let ftp2 = v(xdut.xs2.ftp)
+wrdata probe.txt clk bit test_on test_out top2 cft1 cfo1 dac1 dac2 cm1 cm2 ftp2
 .endc
 
 .end

@@ -2,11 +2,9 @@
 # stability.py: loop gains of both stages and the common-mode loops
 # ============================================================================
 
-import functools
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,11 +13,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure.loopgain import phase_margin, worst_margin  # noqa: E402
 from measure.waves import read_table  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from decks import body, inlined, netlist_cells, simulate, subcircuits, flat_names  # noqa: E402,F401
+
 BENCHES = Path(__file__).resolve().parent
 
 # Every held instance must sit where the operating transient left it.
 AGREEMENT_MV = 10
-TIMEOUT_S = 1800
 
 # section: {loop: (label, return expression)}
 LOOPS = {
@@ -44,71 +45,6 @@ HELD = {
     "E2": {"e2": ("xe2.op xe2.on", "cm2a", None, None)},
     "E3": {"e3": ("xe3.op xe3.on", "cm1s", None, None)},
 }
-
-
-def subcircuits(text):
-    return set(name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I))
-
-
-@functools.cache
-def netlist_cells():
-    return frozenset(subcircuits(Path(os.environ["SIGNOFF_NETLIST"]).read_text()))
-
-
-def inlined(path, defined=None):
-    """Deck text with the benches' own includes pasted in.
-
-    A cell's include is left out where the sign-off netlist defines the
-    cell, and otherwise kept as an include of the cell's own file: the drawn
-    core's configuration supplies the stage alone and not its comparators.
-    """
-    if defined is None:
-        defined = netlist_cells()
-    lines = []
-    for line in path.read_text().splitlines():
-        found = re.match(r"\.include\s+(\S+)", line)
-        if found and found[1].startswith("../cells/"):
-            cell = (path.parent / found[1]).resolve()
-            if not subcircuits(cell.read_text()) <= defined:
-                lines.append(f".include {cell}")
-            continue
-        lines.extend(inlined(path.parent / found[1], defined).splitlines() if found else [line])
-    return "\n".join(lines)
-
-
-def body(path):
-    """A bench file less its title line, .end and control block."""
-    text = inlined(path)
-    text = re.sub(r"\.control.*?\.endc\n?", "", text, flags=re.S)
-    return text.replace("\n.end\n", "\n")
-
-
-def flat_names(text, defined):
-    """Inner nets of a stage by their extracted names where the stage is flat.
-
-    Magic names a net of a lower cell by its path within the stage, with
-    underscores, so xs1.xota.cmc becomes xs1.xota_cmc.
-    """
-    if "ota" in defined:
-        return text
-    return re.sub(r"\b(x\w+)\.(x\w+(?:\.\w+)+)", lambda found: f"{found[1]}.{found[2].replace('.', '_')}", text)
-
-
-def simulate(folder, name, title, text):
-    deck = folder / f"{name}.sp"
-    text = flat_names(text, netlist_cells())
-    header = f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
-    # the corner's supplies come last, over the hand-run defaults of the bench files
-    supply = f".param vdd={os.environ['SIGNOFF_VDD']} vddd={os.environ['SIGNOFF_VDDD']}"
-    deck.write_text(f"{title}\n{header}{text}\n{supply}\n.end\n")
-    log = folder / f"{name}.log"
-    with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                                timeout=TIMEOUT_S)
-    output = log.read_text()
-    if result.returncode != 0 or re.search(r"^Error|aborted|failed!|^Warning: source stepping failed", output, re.M):
-        raise RuntimeError(f"{deck.name} failed; see {log}")
-    return output
 
 
 def holds(folder, supply):

@@ -478,3 +478,58 @@ which they were met.
    run-minutes. stability.py still takes a flat stage, so the bench runs on
    the drawn core from a configuration that adds it, and it is to return
    once the common-mode error is mended.
+
+6. Model and decimator
+======================
+
+6.1 Model SNDR of 62 dB at slow (open)
+   The model reads 62.23 dB at slow and 60.70 dB at typical against the
+   70 dB of row model_sndr, with the ideal loop at 85.0 dB (signoff sim of
+   the model bench, one run a corner; noise estimated from .noise and
+   kT/C, because ngspice transients are noiseless). The in-band noise at
+   slow is 260 uV input-referred: 38 uV kT/C, 139 uV OTA thermal and 217
+   uV flicker, against about 55 uV in the plan's budget. The stage-1 OTA
+   has 31 nV/rtHz at 10 MHz and 0.68 uV/rtHz at 1 kHz at its input, most
+   of it from the fold sinks xmsn and xmsp and then the top sources xmq,
+   and the summing node holds 3.8 Cu of island capacitance (Cu + Cp + 3Cb
+   and the pair's gate load) where the plan took 2.3, which multiplies
+   every OTA noise term into the probe's input. The same gate load raises
+   the test-mode offset factor (1.9). No attempt has been made yet. A cut of
+   the fold sinks' transconductance (longer devices or source
+   degeneration) lowers the thermal and flicker terms together, and offset
+   cancellation in test mode (1.9) would remove most of the flicker term.
+
+6.2 Truncation tolerance lowered by the co-simulation
+   With the decimator in d_cosim, ngspice lowered trtol from 7 to 1 for the
+   whole probe deck, as it does whenever an XSPICE device is present. The
+   probe sets the control variable xtrtol to 7, so its analog time step
+   follows the same rule as every other bench; the digital events set
+   their own breakpoints. The run time at trtol = 1 was not measured.
+
+6.3 Integrator leak below the transient's resolution
+   A fit of the stage-1 states over ten test-mode cycles gave a leak of the
+   wrong sign, because at 1e-5 a cycle it lies below the fit's 0.04 mV rms
+   residual. The model takes the leak from the loop gain of each
+   configuration instead, (1 - beta)/(A beta), with beta read at 100 kHz
+   where the hold inductors of the loop-gain decks no longer conduct.
+
+6.4 Spectrum leakage of a rectangular window
+   The shaped quantization noise is not periodic in a coherent record, so
+   a rectangular window leaked it into the band and moved the SNDR by 4 dB
+   from seed to seed. The model uses a Hann window and counts the tone's
+   three bins as signal.
+
+6.5 Test mode from power-up (open)
+   To save run time the probe was tried with TEST_EN high from power-up,
+   which starts test mode two rising CLK edges after RST_N and cuts the run
+   to 160 cycles. The reading stayed within 0.03 % FS, the model agreed
+   within 0.031 % FS and the decimator's word matched at typical, slow and
+   fast (signoff sim of the probe, x = -0.6 and +0.6 at slow, +0.6 at
+   typical and fast, one run each). In the first 0.6 us after power-up,
+   however, the floating stage-2 Cf plate fell to -0.15 to -0.24 V, which
+   forward-biases the open CFT switch's junction, and the outputs sat up
+   to 0.5 V from VCM at the phase ends while the CMFB settled. From 1 us on
+   the plate stayed at 0.21 V or more. The probe therefore keeps test entry
+   at 1.43 us, after the supplies and the CMFB have settled, and the
+   power-up case stands on the pending list until the plate is held above
+   ground through the clear cycle.

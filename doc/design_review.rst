@@ -42,8 +42,9 @@ The table below holds every finding and where it is covered.
      - serious
      - OTA swing edge within 0.17 V of each rail at slow (6 dB compression
        point); U2 budgeted at 1.30 Vref.
-     - Not built yet: the model and its row model_swing are on the pending
-       list.
+     - model bench at slow: row model_swing (least margin of U1 and U2
+       against the swing edges read from a DC sweep of the OTA), with the
+       planted fault model_load_reference aimed at it.
    * - DR3
      - Slow corner, VCM = 0.81 V: a transmission gate is off, CFO in the
        loop costs phase margin, a regular PMOS to REFP has no drive.
@@ -91,8 +92,10 @@ The table below holds every finding and where it is covered.
      - moderate
      - Idle stage-1 units float in test mode; Cp is 160 fF throughout;
        noise from .noise.
-     - Not built yet: the model (rows model_sndr, model_sndr_stretch) is on
-       the pending list.
+     - model bench at slow: rows model_sndr and model_sndr_stretch, with
+       kT/C of each sampling event and the OTA's thermal and flicker noise
+       from .noise. Row model_sndr is missed and on the pending list (design
+       notes, section 6.1).
    * - DR9
      - TEST_EN synchronised twice, or high at power-up, leaves the
        decimator and the integrators out of step.
@@ -100,15 +103,17 @@ The table below holds every finding and where it is covered.
      - One synchroniser in clkgen, exported as TEST_ON; RST_N clears every
        register.
      - startup bench, second run with TEST_EN high through reset
-       (``test_on_after_reset_ns``, ``test_bit_toggles``). The decimator
-       cases are on the pending list.
+       (``test_on_after_reset_ns``, ``test_bit_toggles``); decimator_rtl
+       bench with TEST_ON dropped mid-frame and raised again, and the probe
+       bench, which powers up with TEST_EN high and runs the decimator in
+       co-simulation (row cosim_word).
    * - DR10
      - The single-frame decimation error (up to 1.6 mV) was budgeted at
        0.1 mV.
      - moderate
      - Budget 1.6 mV per frame; the model side of the agreement is a long
        average.
-     - row probe now; row model_agreement once the model exists.
+     - rows probe and model_agreement, both in the probe's own runs.
    * - DR11
      - AC stability benches would take floating nodes (summing nodes, the
        CMFB control node, bootstrapped gates) from gmin.

@@ -47,3 +47,15 @@ def test_inner_nets_take_their_extracted_names_in_a_flat_stage():
     flat = stability.flat_names(text, {"mdac", "comparator"})
     assert "xs1.xota_cmc" in flat and "v(xs2.xsw_xcfop_gate)" in flat and "v(xs2.sump)" in flat
     assert stability.flat_names(text, {"mdac", "ota", "comparator"}) == text
+
+
+def test_a_parent_cell_is_pasted_with_its_leaf_cells_from_the_netlist(tmp_path):
+    bench = tree(tmp_path)
+    (tmp_path / "cells" / "top.sp").write_text(".include stage.sp\n.include slicer.sp\n.subckt top a b\nx1 a b stage\n.ends\n")
+    bench.write_text("title\n.include ../cells/top.sp\n")
+    lines = stability.inlined(bench, stability.subcircuits(".subckt stage a b\n.ends\n")).splitlines()
+    assert ".subckt top a b" in lines
+    assert not any("stage.sp" in line for line in lines)
+    assert f".include {(tmp_path / 'cells' / 'slicer.sp').resolve()}" in lines
+    netlist = ".subckt stage a b\n.ends\n.subckt slicer a b\n.ends\n.subckt top a b\n.ends\n"
+    assert stability.inlined(bench, stability.subcircuits(netlist)).splitlines() == ["title"]

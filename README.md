@@ -151,13 +151,18 @@ Power up VDDA and VDDD first, or together with the references: REFP, REFN
 and VCM must not rise ahead of the supplies, because REFP sits on the source
 of the DAC PMOS devices and the comparator plate drivers, whose n-wells are
 on VDDD. The benches ramp the references and VCM with the supplies. Hold
-RST_N low until both supplies are up. TEST_EN may be high from power-up:
-test mode then starts two rising CLK edges after RST_N rises.
+RST_N low until both supplies are up. Raise TEST_EN once the supplies and
+the CMFB have settled, 15 cycles at slow: test mode starts two rising CLK
+edges later. With TEST_EN high from power-up the probe still reads right,
+but the floating stage-2 Cf plate falls below ground in the first cycles
+(an open item on the pending list).
 
 ## 5. Use
 
 The project needs `signoff`, the sign-off command installed on this machine,
-with ngspice 45, Magic, netgen, KLayout and the SKY130 kit under `$PDK_ROOT`.
+with ngspice 45, Magic, netgen, KLayout and the SKY130 kit under `$PDK_ROOT`,
+Icarus Verilog (`iverilog`, `vvp`), Yosys and the stock OpenROAD flow under
+`$FLOW_HOME`.
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed stands in `signoff/pending`, which lists every
 unmet row with its best figure and every part of the specification that is
@@ -179,9 +184,13 @@ BENCH=name` runs any bench at one corner, `make design DESIGN=name` runs a
 block design bench from `benches/design/` (`python3
 benches/design/ota_offset.py` ranks the OTA's offset contributors), `make
 probe-offset` runs the probe at x = 0 over five mismatch samples, `make
-signoff` draws the core and runs
-the whole sign-off of `signoff/mdac.toml` and `signoff/baos.toml`, and `bash
-.ci/run` does what CI does.
+decimator` runs the decimator's bench and its flow into `build/decimator/`,
+`make cosim-check` runs the decimator in ngspice's d_cosim on a fixed bit
+pattern, `make signoff` draws the core and runs the whole sign-off of
+`signoff/mdac.toml` and `signoff/baos.toml`, `make datasheet` redraws the
+datasheet's plots and results table from the last whole run (it needs
+matplotlib, which CI does not install), and `bash .ci/run` does what CI
+does.
 
 ## 6. Repository
 
@@ -192,9 +201,12 @@ The folders below hold the design.
 | cells/ | one SPICE subcircuit a block: ota, mdac_caps, mdac_switches, mdac, comparator, clkgen, frontend |
 | layout/ | the klayout.db script of the stage-1 core (`mdac.py`, with its device, capacitor-array, OTA and switch-array modules) and the picture script |
 | benches/ | the sign-off decks and their post scripts; benches/design/ holds the block design benches |
-| measure/ | Python that reads the decks' output: sinc2 word, residue and chain fits, phase margin, settling, edge order |
+| measure/ | Python that reads the decks' output: sinc2 word, serial word, residue and chain fits, phase margin, settling, edge order |
+| model/ | the numpy and scipy model of the test-mode loop, its block runs and its command bench |
+| rtl/, tb/ | the sinc2 decimator and its co-simulation wrapper; its self-checking and reset bench |
+| flow/ | the decimator's run through the stock OpenROAD flow on sky130hd, its constraints and slack script |
 | signoff/ | baos.toml (front end, kind models), mdac.toml (drawn core, kind analog), the copied limits and the pending list |
-| doc/ | design review table and design notes |
+| doc/ | datasheet with its plots and results table (and their generators), design review table, design notes |
 | tests/ | pytest suite, its cases and the planted faults |
 
 ## 7. Run times
