@@ -6,7 +6,9 @@
 * Clock, 10 MHz, high is phase 1
 * ----------------------------------------------------------------------------
 
-vclk clks 0 pulse(0 {vddd} 0 0.2n 0.2n 49.8n 100n)
+* clock_pulses = 0 runs the clock to the end of the run
+.param clock_pulses=0
+vclk clks 0 pulse(0 {vddd} 0 0.2n 0.2n 49.8n 100n {clock_pulses})
 rclk clks clk 100
 
 * digital outputs into the core's gates

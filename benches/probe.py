@@ -21,7 +21,7 @@ from measure.waves import crossings, read_table, sample  # noqa: E402
 from model.blocks import dc_parameters  # noqa: E402
 from model.modulator import dc_reading  # noqa: E402
 
-NAMES = ["time", "clk", "bit", "test_on", "test_out", "top2", "cft1", "cfo1", "dac1", "dac2", "cm1", "cm2", "ftp2"]
+NAMES = ["time", "clk", "dclk", "bit", "test_on", "test_out", "top2", "cft1", "cfo1", "dac1", "dac2", "cm1", "cm2", "ftp2"]
 RTL = ["rtl/decimator.sv", "rtl/decimator_cosim.sv"]
 
 # A switch counts as open once its gate drive falls below about its
@@ -75,7 +75,7 @@ def reading(wave, x_in, half):
     print(f"dc_error_pct = {error:.6f}")
 
     # the decimator's first word against the same bits
-    levels = sample_levels(wave["time"], wave["clk"], wave["test_out"], 2 * half)
+    levels = sample_levels(wave["time"], wave["dclk"], wave["test_out"], 2 * half)
     serial, _ = decode(levels)
     expected = word(bits[SETTLE_BITS:SETTLE_BITS + FRAME_BITS])
     print(f"word_measure = {expected}")

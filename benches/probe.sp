@@ -10,6 +10,7 @@ BAOS probe: test-mode DC transfer through the sinc2 word
 
 * hand-run defaults; the corner and the row set their own
 .param vdd=1.8 vddd=1.8 xin=0.6
+.param clock_pulses=158
 .param cselt1=1 cselt0=0
 
 .include supplies.sp
@@ -38,19 +39,26 @@ xdut vdda vddd 0 vinp vinn vcm refp refn ibias1 ibias2 clk rst_n test_en
 * Decimator on BIT, in co-simulation
 * ----------------------------------------------------------------------------
 
+* The front end's clock stops one cycle after the frame, since nothing of
+* the front end is read later. The decimator's clock runs on from a source
+* of its own, the same waveform, to shift the word out.
+vdclk dclks 0 pulse(0 {vddd} 0 0.2n 0.2n 49.8n 100n)
+rdclk dclks dclk_pin 100
+cdclk dclk_pin 0 10f
+
 * One threshold at mid-rail: a band between in_low and in_high lets each
 * edge pass through an unknown level, which the RTL sees as a second edge.
-adigin [clk rst_n test_on bit] [dclk drst dtest dbit] bridge_in
+adigin [dclk_pin rst_n test_on bit] [d_clk d_rst d_test d_bit] bridge_in
 .model bridge_in adc_bridge(in_low={vddd/2} in_high={vddd/2})
-adecim [dclk drst dtest dbit] [dout] decimator
+adecim [d_clk d_rst d_test d_bit] [d_out] decimator
 .model decimator d_cosim(simulation="ivlng" sim_args=["decimator.vvp"])
-adigout [dout] [test_out] bridge_out
+adigout [d_out] [test_out] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vddd})
 rtest test_out 0 1meg
 
 * ----------------------------------------------------------------------------
 * Run: 2 synchroniser cycles, 12 settling bits, a 128-bit frame and its
-* 15-bit serial word, 172 cycles in all
+* 15-bit serial word, 172 cycles of the decimator's clock
 * ----------------------------------------------------------------------------
 
 .tran 0.1n 17.2u 0 10n
@@ -60,7 +68,7 @@ rtest test_out 0 1meg
 * from 7 to 1, a finer time step than every other bench takes. The
 * decimator's events set their own breakpoints, so trtol stays at 7.
 set xtrtol=7
-save v(clk) v(bit) v(test_on) v(test_out) v(refp) v(refn) v(vcm) v(xdut.r1p) v(xdut.r1n) v(resp) v(resn) v(xdut.xs2.ftp)
+save v(clk) v(dclk_pin) v(bit) v(test_on) v(test_out) v(refp) v(refn) v(vcm) v(xdut.r1p) v(xdut.r1n) v(resp) v(resn) v(xdut.xs2.ftp)
 + v(xdut.top2) v(xdut.xs2.vcmi) v(xdut.cft1) v(xdut.xs1.vcmi)
 + v(xdut.xs1.xsw.xcfop.gate) v(xdut.xs1.xsw.dpab) v(xdut.dna1)
 + v(xdut.xs2.xsw.dpab) v(xdut.dna2)
@@ -86,9 +94,10 @@ let p2 = v(refp) - v(xdut.xs2.xsw.dpab)
 let dac2 = (n2 + p2 + abs(n2 - p2))/2
 let cm1 = (v(xdut.r1p) + v(xdut.r1n))/2 - v(vcm)
 let cm2 = (v(resp) + v(resn))/2 - v(vcm)
+let dclk = v(dclk_pin)
 let test_out = v(test_out)
 let ftp2 = v(xdut.xs2.ftp)
-wrdata probe.txt clk bit test_on test_out top2 cft1 cfo1 dac1 dac2 cm1 cm2 ftp2
+wrdata probe.txt clk dclk bit test_on test_out top2 cft1 cfo1 dac1 dac2 cm1 cm2 ftp2
 .endc
 
 .end

@@ -533,3 +533,19 @@ which they were met.
    at 1.43 us, after the supplies and the CMFB have settled, and the
    power-up case stands on the pending list until the plate is held above
    ground through the clear cycle.
+
+6.6 Probe run time with the serial word
+   The decimator's word leaves 15 clocks after the frame, so the probe
+   grew from 15.6 to 17.2 us, and in the verification run of .ci/run on
+   commit b6cd600 a probe run took up to 46 minutes with every core busy.
+   With the co-simulation itself the run cost the same as without it (a
+   2 us cut of the deck, 5.5 and 6.0 CPU-minutes, one run each). The front
+   end's clock now stops one cycle after the frame and a second bench
+   clock of the same waveform drives the decimator to the end of the run,
+   since nothing of the front end is read later. The run then holds 7 %
+   fewer time points (31,950 against 34,202 at fast, x = +0.6, signoff sim
+   of the probe against the verification run). The reading and the word
+   stayed the same, while the frame's hazard figures moved by numerical
+   noise: cf2_top_min 0.1131 against 0.1137 V, the output common mode 9.44
+   against 8.51 mV, the order margins by up to 0.03 ns. The change was run
+   at that one corner and input only.

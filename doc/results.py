@@ -12,7 +12,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["typical", "slow", "slow_hot", "fast"]
 CONFIGS = {"baos": "signoff/baos.toml", "mdac": "signoff/mdac.toml"}
-NETLISTS = {"schematic": "schematic", "layout": "extracted", "model": "model"}
+NETLISTS = {"schematic": "schematic", "layout": "extracted", "configured": "RTL and flow"}
+
+# rows whose figure the model makes from block runs of the schematic
+MODEL_FIGURES = {"model.sndr_db": "model", "model.swing_margin_mv": "model",
+                 "probe.model_agreement_pct": "model and schematic"}
 
 
 class ResultsError(ValueError):
@@ -123,10 +127,13 @@ def measured_rows(build):
             found = [record for record in records if record["row"] == spec["name"]]
             label = spec["name"] if name == "baos" else f"{spec['name']} (core)"
             if not found:
-                status = "open, not measured" if (name, spec["name"]) in pending else "not measured"
+                status = "open, not measured" if (name, spec["name"]) in pending else "not in this run"
                 yield label, spec, {}, status
                 continue
             entries = worst_by_corner(spec, found)
+            if spec.get("figure") in MODEL_FIGURES:
+                entries = {corner: (value, run, MODEL_FIGURES[spec["figure"]])
+                           for corner, (value, run, _) in entries.items()}
             missed = any(margin(spec, value) < 0 for value, _, _ in entries.values())
             if spec.get("stretch"):
                 status = "stretch, missed" if missed else "stretch, met"
