@@ -198,9 +198,9 @@ corner, and its noise figures are estimates from ``.noise`` and kT/C,
 because ngspice transients are noiseless. Rows marked open stand in the
 pending list of the sign-off with their reasons. Two changes came after
 that run: the probe's front-end clock now stops one cycle after the frame
-while the decimator's clock runs on, which moved the frame's figures by
-numerical noise in the one run checked, and the row decode_stage1 was
-added.
+while the decimator's clock runs on, which in five runs checked moved the
+hazard figures with the new time-step path but changed no row's status,
+and the row decode_stage1 was added.
 Its figure is 0 at all four corners (signoff sim of the decode bench, one
 run a corner).
 
@@ -291,7 +291,7 @@ The table below lists them with their best figure.
      - 12 of 16 samples beyond 0.5 % FS, worst 3.39 % FS
      - 0.5 % FS, every sample
    * - cm_stage1, cm_pipeline, cm_test
-     - 10.15, 10.88 and 16.66 mV
+     - 10.15, 10.88 and 10.17 to 16.66 mV
      - 10 mV
    * - cm_drawn (extracted core)
      - 57.9 mV at slow

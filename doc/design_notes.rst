@@ -544,8 +544,12 @@ which they were met.
    clock of the same waveform drives the decimator to the end of the run,
    since nothing of the front end is read later. The run then holds 7 %
    fewer time points (31,950 against 34,202 at fast, x = +0.6, signoff sim
-   of the probe against the verification run). The reading and the word
-   stayed the same, while the frame's hazard figures moved by numerical
-   noise: cf2_top_min 0.1131 against 0.1137 V, the output common mode 9.44
-   against 8.51 mV, the order margins by up to 0.03 ns. The change was run
-   at that one corner and input only.
+   of the probe against the verification run). Over five runs (fast, slow
+   and slow_hot at x = +0.6, typical at +-0.6) the readings and words
+   stayed within one code of the verification run, and the hazard figures
+   moved with the new time-step path: the order margins by up to 0.03 ns,
+   cf2_top_min by up to 45 mV (0.1727 to 0.2182 V at slow) and the
+   test-mode common mode by up to 6.5 mV (16.66 to 10.17 mV at slow, x =
+   +0.6). That a figure of the frame moves this much with the step path
+   alone says that the common mode at slow is sampled where it still
+   moves; every row kept its status in these runs.

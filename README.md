@@ -96,10 +96,11 @@ reasons. The datasheet (`doc/datasheet.rst`) gives each row at each corner.
 Two changes came after that run. The probe's front-end clock now stops one
 cycle after the frame while the decimator's own clock runs on to shift the
 word out, which cuts the run's time points by about 7 % (design notes,
-section 6.6) and moved the frame's figures by numerical noise in the one run
-checked (fast, x = +0.6: reading and word unchanged, cf_plate_low 0.1131
-against 0.1137 V, output common mode 9.44 against 8.51 mV); and the row
-decode_stage1 was
+section 6.6). In five runs checked (fast, slow and slow_hot at x = +0.6,
+typical at +-0.6) the readings, words and model agreement stayed within one
+code, and the hazard figures moved with the new time-step path, by up to
+45 mV for the Cf plate and 6.5 mV for the test-mode common mode at slow, all
+rows keeping their status; and the row decode_stage1 was
 added, which reads 0 at all four corners (signoff sim of the decode bench,
 one run a corner) and now catches the planted decode slip in under a minute.
 The model misses its SNDR row at slow by 8 dB, from the stage-1 OTA's noise
