@@ -66,17 +66,24 @@ def flat_names(text, defined):
 
 
 def simulate(folder, name, title, text, timeout=TIMEOUT_S):
-    deck = folder / f"{name}.sp"
     text = flat_names(text, netlist_cells())
     header = f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
     # the corner's supplies come last, over the hand-run defaults of the bench files
     supply = f".param vdd={os.environ['SIGNOFF_VDD']} vddd={os.environ['SIGNOFF_VDDD']}"
-    deck.write_text(f"{title}\n{header}{text}\n{supply}\n.end\n")
+    return run(folder, name, f"{title}\n{header}{text}\n{supply}\n.end\n", timeout)
+
+
+def run(folder, name, text, timeout=TIMEOUT_S):
+    """Write NAME.sp into the folder, run it in batch mode and return its log."""
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
     log = folder / f"{name}.log"
     with open(log, "w") as stream:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
                                 timeout=timeout)
     output = log.read_text()
-    if result.returncode != 0 or re.search(r"^Error|aborted|failed!|^Warning: source stepping failed", output, re.M):
+    if result.returncode != 0 or re.search(r"^Error|aborted|failed!|^Warning: source stepping failed", output,
+                                           re.M | re.I):
         raise RuntimeError(f"{deck.name} failed; see {log}")
     return output

@@ -5,7 +5,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from benches import decks  # noqa: E402
 from measure.waves import read_table, sample  # noqa: E402
 
 VREF = 0.8
@@ -70,18 +70,10 @@ def header_lines():
 
 def run_deck(folder, name, text):
     """Write NAME.sp into the folder, run it in batch mode and return its log."""
-    folder = Path(folder)
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
-                                stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
-    output = log.read_text()
-    if result.returncode != 0 or re.search(r"^Error|aborted|failed!|^Warning: source stepping failed",
-                                           output, re.M | re.I):
-        raise BlockError(f"{deck.name} failed; see {log}")
-    return output
+    try:
+        return decks.run(folder, name, text, TIMEOUT_S)
+    except RuntimeError as error:
+        raise BlockError(str(error)) from None
 
 
 # ------------------------------------------------------------------------------
