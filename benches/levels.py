@@ -16,6 +16,11 @@ from measure.waves import read_table, sample  # noqa: E402
 
 FIRST_CYCLE, LEVELS, PERIOD = 8, 33, 100e-9
 
+COLUMNS = {
+    "residue": ["time", "vin", "vref", "r1", "d1h", "d1l", "cm1"],
+    "chain":   ["time", "vin", "vref", "d1h", "d1l", "r2", "d2h", "d2l", "cm1", "cm2"],
+}
+
 # Sampling times within the cycle of each level. The residue bench runs on
 # bench phases (stage 2 samples at 99 ns); the chain bench on clkgen, whose
 # phase 2 ends just after the rising CLK edge at 100 ns and whose phase 1 of
@@ -33,6 +38,12 @@ PHASE_ENDS = {
     "chain": {"cm1_sampling": ("cm1", 49e-9), "cm1_amplify": ("cm1", 99e-9),
               "cm2_amplify": ("cm2", 149e-9), "cm2_sampling": ("cm2", 99e-9)},
 }
+
+
+def level_starts(figure):
+    """Start time of each level's cycle; the residue table runs two cycles on."""
+    count = LEVELS + 2 if figure == "residue" else LEVELS
+    return (FIRST_CYCLE + np.arange(count)) * PERIOD
 
 
 def residue(wave, start, half):
@@ -81,14 +92,11 @@ def chain(wave, start, half):
 def main(figure):
     folder = Path(os.environ["SIGNOFF_DIR"])
     half = float(os.environ["SIGNOFF_VDDD"]) / 2
+    wave = read_table(folder / f"{figure}.txt", COLUMNS[figure])
     if figure == "residue":
-        names = ["time", "vin", "vref", "r1", "d1h", "d1l", "cm1"]
-        start = (FIRST_CYCLE + np.arange(LEVELS + 2)) * PERIOD
-        residue(read_table(folder / "residue.txt", names), start, half)
+        residue(wave, level_starts(figure), half)
     else:
-        names = ["time", "vin", "vref", "d1h", "d1l", "r2", "d2h", "d2l", "cm1", "cm2"]
-        start = (FIRST_CYCLE + np.arange(LEVELS)) * PERIOD
-        chain(read_table(folder / "chain.txt", names), start, half)
+        chain(wave, level_starts(figure), half)
 
 
 if __name__ == "__main__":

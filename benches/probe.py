@@ -11,9 +11,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
 
-from decks import inlined, simulate  # noqa: E402
+from benches.decks import inlined, simulate  # noqa: E402
 from measure.serial import decode, sample_levels  # noqa: E402
 from measure.sinc2 import FRAME_BITS, SETTLE_BITS, bitstream, probe_error_pct, word  # noqa: E402
 from measure.timing import cycle_edges, order_margin  # noqa: E402

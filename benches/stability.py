@@ -13,9 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure.loopgain import phase_margin, worst_margin  # noqa: E402
 from measure.waves import read_table  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-
-from decks import body, inlined, netlist_cells, simulate, subcircuits, flat_names  # noqa: E402,F401
+from benches.decks import body, inlined, netlist_cells, simulate  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 

@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.levels import FIRST_CYCLE, LEVELS, PERIOD, TIMES  # noqa: E402
+from benches.levels import COLUMNS, LEVELS, TIMES, level_starts  # noqa: E402
 from benches.stability import LOOPS  # noqa: E402
 from measure.fits import ideal_decisions  # noqa: E402
 from measure.loopgain import phase_margin  # noqa: E402
@@ -23,7 +23,6 @@ CORNERS = ("typical", "slow", "slow_hot", "fast")
 INPUTS  = (-0.6, 0.0, 0.6)
 HEADER  = ["row", "where", "value", "unit", "netlist"]
 
-RESIDUE_COLUMNS = ["time", "vin", "vref", "r1", "d1h", "d1l", "cm1"]
 STAGE1_LOOPS    = {"A": "MDAC", "B": "integrator"}
 OFFSET_LIMIT    = 0.5
 MODEL_CORNER    = "slow"
@@ -127,9 +126,9 @@ def offset_samples(values, spec):
 
 def residue_levels(path):
     """Stage-1 input, residue and ideal residue at the level sample times."""
-    wave = read_table(path, RESIDUE_COLUMNS)
+    wave = read_table(path, COLUMNS["residue"])
     times = TIMES["residue"]
-    start = (FIRST_CYCLE + np.arange(LEVELS + 2)) * PERIOD
+    start = level_starts("residue")
 
     def at(name, offset):
         try:

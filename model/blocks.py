@@ -349,8 +349,7 @@ BETA_AT = 1e5
 
 
 def loop_sections():
-    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-    import stability
+    from benches import stability
     return stability.sections()
 
 

@@ -2,13 +2,7 @@
 # test_stability_deck.py: cell includes of the stability decks
 # ============================================================================
 
-import importlib.util
-from pathlib import Path
-
-BENCHES = Path(__file__).resolve().parents[1] / "benches"
-spec = importlib.util.spec_from_file_location("stability", BENCHES / "stability.py")
-stability = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(stability)
+from benches import decks
 
 
 def tree(folder):
@@ -23,7 +17,7 @@ def tree(folder):
 
 
 def test_cells_of_the_netlist_are_left_out(tmp_path):
-    text = stability.inlined(tree(tmp_path), stability.subcircuits(".SUBCKT stage a b\n.ends\n"))
+    text = decks.inlined(tree(tmp_path), decks.subcircuits(".SUBCKT stage a b\n.ends\n"))
     lines = text.splitlines()
     assert not any("stage.sp" in line for line in lines)
     assert f".include {(tmp_path / 'cells' / 'slicer.sp').resolve()}" in lines
@@ -31,31 +25,31 @@ def test_cells_of_the_netlist_are_left_out(tmp_path):
 
 
 def test_every_cell_is_kept_without_a_netlist_definition(tmp_path):
-    lines = stability.inlined(tree(tmp_path), set()).splitlines()
+    lines = decks.inlined(tree(tmp_path), set()).splitlines()
     assert sum(line.startswith(".include") for line in lines) == 2
     assert not any("rig.sp" in line for line in lines)
 
 
 def test_a_full_netlist_leaves_no_include(tmp_path):
     netlist = ".subckt stage a b\n.ends\n.subckt SLICER a b\n.ends\n"
-    lines = stability.inlined(tree(tmp_path), stability.subcircuits(netlist)).splitlines()
+    lines = decks.inlined(tree(tmp_path), decks.subcircuits(netlist)).splitlines()
     assert not any(line.startswith(".include") for line in lines)
 
 
 def test_inner_nets_take_their_extracted_names_in_a_flat_stage():
     text = "xh1 xs1.xota.cmc out hold\nlet g = v(xs2.xsw.xcfop.gate) - v(xs2.sump)\n"
-    flat = stability.flat_names(text, {"mdac", "comparator"})
+    flat = decks.flat_names(text, {"mdac", "comparator"})
     assert "xs1.xota_cmc" in flat and "v(xs2.xsw_xcfop_gate)" in flat and "v(xs2.sump)" in flat
-    assert stability.flat_names(text, {"mdac", "ota", "comparator"}) == text
+    assert decks.flat_names(text, {"mdac", "ota", "comparator"}) == text
 
 
 def test_a_parent_cell_is_pasted_with_its_leaf_cells_from_the_netlist(tmp_path):
     bench = tree(tmp_path)
     (tmp_path / "cells" / "top.sp").write_text(".include stage.sp\n.include slicer.sp\n.subckt top a b\nx1 a b stage\n.ends\n")
     bench.write_text("title\n.include ../cells/top.sp\n")
-    lines = stability.inlined(bench, stability.subcircuits(".subckt stage a b\n.ends\n")).splitlines()
+    lines = decks.inlined(bench, decks.subcircuits(".subckt stage a b\n.ends\n")).splitlines()
     assert ".subckt top a b" in lines
     assert not any("stage.sp" in line for line in lines)
     assert f".include {(tmp_path / 'cells' / 'slicer.sp').resolve()}" in lines
     netlist = ".subckt stage a b\n.ends\n.subckt slicer a b\n.ends\n.subckt top a b\n.ends\n"
-    assert stability.inlined(bench, stability.subcircuits(netlist)).splitlines() == ["title"]
+    assert decks.inlined(bench, decks.subcircuits(netlist)).splitlines() == ["title"]
