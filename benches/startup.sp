@@ -14,7 +14,7 @@ BAOS startup: front end from 0 V supplies to a settled residue
 .param test=0
 
 * ----------------------------------------------------------------------------
-* Supplies from 0 V in 200 ns, reset released at 300 ns
+* Supplies from 0 V in 200 ns, reset released at 1.25 us
 * ----------------------------------------------------------------------------
 
 .param ramp=200n
@@ -33,7 +33,11 @@ vinp inps 0 pwl(0 0 200n {vdd/2+0.075})
 rinp inps vinp 100
 vinn inns 0 pwl(0 0 200n {vdd/2-0.075})
 rinn inns vinn 100
-vrst rsts 0 pwl(0 0 300n 0 300.2n {vddd})
+* RST_N stays low until 1.07 us after the supplies reach 90 %, as the power-up order asks,
+* so that test mode never starts before VCMI and the CMFB have settled. It
+* rises halfway between two clock edges.
+.param release=1.25u
+vrst rsts 0 pwl(0 0 {release} 0 {release+0.2n} {vddd})
 rrst rsts rst_n 100
 
 * The second run holds TEST_EN high through reset and power-up.
@@ -49,7 +53,7 @@ xdut vdda vddd 0 vinp vinn vcm refp refn ibias1 ibias2 clk rst_n test_en
 
 .control
 save v(vdda) v(vddd) v(vinp) v(vinn) v(refp) v(refn) v(vcm) v(xdut.r1p) v(xdut.r1n)
-+ v(d1h) v(d1l) v(bit) v(test_on) v(clk)
++ v(d1h) v(d1l) v(bit) v(test_on) v(clk) v(xdut.xs2.ftp)
 run
 set wr_singlescale
 set wr_vecnames
@@ -63,13 +67,15 @@ let r1cm = (v(xdut.r1p) + v(xdut.r1n))/2
 let d1h = v(d1h)
 let d1l = v(d1l)
 wrdata startup.txt vdda vddd vin vref vcm r1 r1cm d1h d1l
+* test mode starts at 1.4 us and runs for 26 cycles
 alterparam test=1
 reset
-run
+tran 0.1n 4u 0 10n
 let bit = v(bit)
 let test_on = v(test_on)
 let clk = v(clk)
-wrdata startup_test.txt clk bit test_on
+let ftp2 = v(xdut.xs2.ftp)
+wrdata startup_test.txt clk bit test_on ftp2
 quit
 .endc
 

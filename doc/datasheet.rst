@@ -115,12 +115,17 @@ slow_hot (ss, 1.62 V, 85 C, high) and fast (ff, 1.98 V, 85 C, low).
 Power up VDDA and VDDD first, or together with the references. REFP, REFN
 and VCM must not rise ahead of the supplies, because REFP sits on the source
 of the DAC PMOS devices and of the comparator plate drivers, whose n-wells
-are on VDDD. Hold RST_N low until both supplies are up. Raise TEST_EN once
-the supplies and the CMFB have settled, 15 cycles at slow, as the probe
-bench does at 1.43 us: test mode starts two rising CLK edges later. With
-TEST_EN high from power-up the probe still reads right, but the floating
-stage-2 Cf plate falls to -0.24 V in the first cycles at slow, which
-forward-biases a switch junction (an open item).
+are on VDDD. Hold RST_N low until both supplies are up.
+
+Test mode must not start earlier than 1 us after both supplies reach 90 %,
+when VCMI and the CMFB have settled. Test mode starts two rising CLK edges
+after TEST_EN rises with RST_N high, or after RST_N rises with TEST_EN
+already high. So with TEST_EN high from power-up, RST_N must stay low for
+that 1 us. The start-up bench does this and releases RST_N at 1.25 us,
+and the probe bench raises TEST_EN at 1.43 us. If test mode starts in the
+first 0.6 us, the floating stage-2 Cf plate falls to -0.24 V at slow
+before the CMFB settles, which forward-biases the junction of the open
+CFT switch, although the reading stays right.
 
 4. Operation
 ============
@@ -299,9 +304,6 @@ The table below lists them with their best figure.
    * - stage 1 extracted in the front end
      - the front end's benches still simulate the schematic
      - extracted stage 1
-   * - test mode from power-up
-     - stage-2 Cf plate at -0.24 V in the first cycles
-     - 0.1 V
    * - crossed corners
-     - pm_cmfb 42.3 deg and 8 BIT toggles at ss, 1.62 V, 85 C, low R and C
-     - 45 deg and 10 toggles
+     - pm_cmfb 42.3 deg at ss, 1.62 V, 85 C, low R and C
+     - 45 deg

@@ -158,11 +158,12 @@ Power up VDDA and VDDD first, or together with the references: REFP, REFN
 and VCM must not rise ahead of the supplies, because REFP sits on the source
 of the DAC PMOS devices and the comparator plate drivers, whose n-wells are
 on VDDD. The benches ramp the references and VCM with the supplies. Hold
-RST_N low until both supplies are up. Raise TEST_EN once the supplies and
-the CMFB have settled, 15 cycles at slow: test mode starts two rising CLK
-edges later. With TEST_EN high from power-up the probe still reads right,
-but the floating stage-2 Cf plate falls below ground in the first cycles
-(an open item on the pending list).
+RST_N low until both supplies are up. Test mode starts two rising CLK
+edges after TEST_EN rises with RST_N high, or after RST_N rises with TEST_EN
+already high, and must not start earlier than 1 us after both supplies
+reach 90 %, when VCMI and the CMFB have settled. With TEST_EN high from
+power-up, RST_N therefore stays low for that 1 us; an earlier start puts
+the floating stage-2 Cf plate below ground in the first cycles.
 
 ## 5. Use
 
