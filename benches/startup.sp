@@ -33,9 +33,9 @@ vinp inps 0 pwl(0 0 200n {vdd/2+0.075})
 rinp inps vinp 100
 vinn inns 0 pwl(0 0 200n {vdd/2-0.075})
 rinn inns vinn 100
-* RST_N stays low until 1.07 us after the supplies reach 90 %, as the power-up order asks,
-* so that test mode never starts before VCMI and the CMFB have settled. It
-* rises halfway between two clock edges.
+* RST_N stays low until 1.07 us after the supplies reach 90 %, as the
+* power-up order asks, so that test mode never starts before VCMI and the
+* CMFB have settled. It rises halfway between two clock edges.
 .param release=1.25u
 vrst rsts 0 pwl(0 0 {release} 0 {release+0.2n} {vddd})
 rrst rsts rst_n 100
