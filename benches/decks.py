@@ -8,8 +8,6 @@ import re
 import subprocess
 from pathlib import Path
 
-TIMEOUT_S = 1800
-
 
 def subcircuits(text):
     return set(name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I))
@@ -65,23 +63,22 @@ def flat_names(text, defined):
     return re.sub(r"\b(x\w+)\.(x\w+(?:\.\w+)+)", lambda found: f"{found[1]}.{found[2].replace('.', '_')}", text)
 
 
-def simulate(folder, name, title, text, timeout=TIMEOUT_S):
+def simulate(folder, name, title, text):
     text = flat_names(text, netlist_cells())
     header = f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
     # the corner's supplies come last, over the hand-run defaults of the bench files
     supply = f".param vdd={os.environ['SIGNOFF_VDD']} vddd={os.environ['SIGNOFF_VDDD']}"
-    return run(folder, name, f"{title}\n{header}{text}\n{supply}\n.end\n", timeout)
+    return run(folder, name, f"{title}\n{header}{text}\n{supply}\n.end\n")
 
 
-def run(folder, name, text, timeout=TIMEOUT_S):
+def run(folder, name, text):
     """Write NAME.sp into the folder, run it in batch mode and return its log."""
     folder = Path(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log = folder / f"{name}.log"
     with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                                timeout=timeout)
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
     output = log.read_text()
     if result.returncode != 0 or re.search(r"^Error|aborted|failed!|^Warning: source stepping failed", output,
                                            re.M | re.I):

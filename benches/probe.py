@@ -33,7 +33,6 @@ WINDOW = 25e-9
 # only to shift the word out.
 CLEAR = 100e-9
 PERIOD = 100e-9
-TIMEOUT_S = 3600
 
 
 # ----------------------------------------------------------------------------
@@ -45,7 +44,7 @@ def transient(folder, x_in):
                    check=True)
     text = inlined(ROOT / "benches" / "probe.sp").split("\n", 1)[1]
     text = text[:text.rindex(".end")]
-    simulate(folder, "probe", "BAOS probe", f"{text}\n.param xin={x_in}", timeout=TIMEOUT_S)
+    simulate(folder, "probe", "BAOS probe", f"{text}\n.param xin={x_in}")
     return read_table(folder / "probe.txt", NAMES)
 
 

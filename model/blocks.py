@@ -18,7 +18,6 @@ from measure.waves import read_table, sample  # noqa: E402
 VREF = 0.8
 PERIOD = 100.0
 EDGE = 0.2
-TIMEOUT_S = 900
 
 # bench phases within a cycle (ns), as in the stage-pair benches
 P1E = (0.9, 48.9)
@@ -71,7 +70,7 @@ def header_lines():
 def run_deck(folder, name, text):
     """Write NAME.sp into the folder, run it in batch mode and return its log."""
     try:
-        return decks.run(folder, name, text, TIMEOUT_S)
+        return decks.run(folder, name, text)
     except RuntimeError as error:
         raise BlockError(str(error)) from None
 

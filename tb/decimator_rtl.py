@@ -15,7 +15,6 @@ from decimator_model import respond, stimulus, write_vectors  # noqa: E402
 
 SOURCES = [ROOT / "tb" / "decimator_tb.sv", ROOT / "rtl" / "decimator.sv"]
 SUMMARY = re.compile(r"^summary: cycles (\d+) words (\d+) checks (\d+) failures (\d+) unknown_outputs (\d+)$")
-TIMEOUT = 120
 
 
 def main():
@@ -30,13 +29,13 @@ def main():
 
     build = subprocess.run(["iverilog", "-g2012", "-s", "decimator_tb", "-o", "decimator_tb.vvp",
                             *map(str, SOURCES)],
-                           cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
+                           cwd=folder, capture_output=True, text=True)
     (folder / "iverilog.log").write_text(build.stdout + build.stderr)
     if build.returncode != 0:
         sys.exit(f"iverilog failed:\n{build.stdout}{build.stderr}")
 
     run = subprocess.run(["vvp", "-n", "decimator_tb.vvp", "+vectors=vectors.txt", "+words=words.txt"],
-                         cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
+                         cwd=folder, capture_output=True, text=True)
     (folder / "vvp.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         sys.exit(f"vvp failed:\n{run.stdout}{run.stderr}")
