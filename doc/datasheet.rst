@@ -195,19 +195,13 @@ takes 2,464 um2 in 295 of the kit's high-density standard cells, taps included
 
 The table below gives every row of the specification's limits and the
 project's own rows, worst over the inputs and mismatch samples of each
-corner, from the verification run of ``.ci/run`` on commit b6cd600. The
+corner, from the verification run of ``.ci/run`` on commit 61c3bbb. The
 run that gave each figure is named beside it (x is the probe input, a
 sample a fixed-seed mismatch draw). Figures of the model come from the
 numpy and scipy model fed by block runs of the schematic at the same
 corner, and its noise figures are estimates from ``.noise`` and kT/C,
 because ngspice transients are noiseless. Rows marked open stand in the
-pending list of the sign-off with their reasons. Two changes came after
-that run: the probe's front-end clock now stops one cycle after the frame
-while the decimator's clock runs on, which in five runs checked moved the
-hazard figures with the new time-step path but changed no row's status,
-and the row decode_stage1 was added.
-Its figure is 0 at all four corners (signoff sim of the decode bench, one
-run a corner).
+pending list of the sign-off with their reasons.
 
 .. include:: results.rst
 
@@ -296,7 +290,7 @@ The table below lists them with their best figure.
      - 12 of 16 samples beyond 0.5 % FS, worst 3.39 % FS
      - 0.5 % FS, every sample
    * - cm_stage1, cm_pipeline, cm_test
-     - 10.15, 10.88 and 10.17 to 16.66 mV
+     - 10.15, 10.88 and 13.83 mV
      - 10 mV
    * - cm_drawn (extracted core)
      - 57.9 mV at slow

@@ -642,7 +642,11 @@ which they were met.
    test-mode common mode by up to 6.5 mV (16.66 to 10.17 mV at slow, x =
    +0.6). That a figure of the frame moves this much with the step path
    alone says that the common mode at slow is sampled where it still
-   moves; every row kept its status in these runs.
+   moves; every row kept its status in these runs. In the verification run
+   of .ci/run on commit 61c3bbb, the first whole run with the clock stop,
+   the test-mode common mode read 13.83 mV at slow, x = -0.6 (9.6 mV or
+   less in the run of b6cd600) and 10.17 mV at x = +0.6, so row cm_test
+   still misses at slow.
 
 6.7 Decode row refused in the whole run
    The project's CI run of commit 981e10f (6,645 s) failed the spec check:
