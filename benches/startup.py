@@ -15,7 +15,6 @@ from measure.timing import power_good, settle_cycles  # noqa: E402
 from measure.waves import crossings, read_table, sample  # noqa: E402
 
 PERIOD = 100e-9
-RESET_RELEASE = 1.25e-6
 CLEAR = 100e-9
 TOLERANCE = 1.6e-3
 # A dead stage (bias off, outputs at a rail) can hold a constant residue.
@@ -51,11 +50,14 @@ def main():
     # A stage that never came alive has not settled within the run.
     print(f"settle_cycles = {settled if alive and first < len(ends) else len(ends)}")
 
-    test = read_table(folder / "startup_test.txt", ["time", "clk", "bit", "test_on", "ftp2"])
+    test = read_table(folder / "startup_test.txt", ["time", "clk", "bit", "test_on", "rst_n", "ftp2"])
+    release = crossings(test["time"], test["rst_n"], vddd / 2, +1)
+    if release.size == 0:
+        raise ValueError("RST_N never rose in the test-mode run")
     rises = crossings(test["time"], test["test_on"], vddd / 2, +1)
     if rises.size == 0:
         raise ValueError("TEST_ON never rose with TEST_EN held high from power-up")
-    print(f"test_on_after_reset_ns = {(rises[0] - RESET_RELEASE) * 1e9:.2f}")
+    print(f"test_on_after_reset_ns = {(rises[0] - release[0]) * 1e9:.2f}")
     toggles = sum(crossings(test["time"], test["bit"], vddd / 2, sign).size for sign in (+1, -1))
     print(f"test_bit_toggles = {toggles}")
 

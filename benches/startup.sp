@@ -53,7 +53,7 @@ xdut vdda vddd 0 vinp vinn vcm refp refn ibias1 ibias2 clk rst_n test_en
 
 .control
 save v(vdda) v(vddd) v(vinp) v(vinn) v(refp) v(refn) v(vcm) v(xdut.r1p) v(xdut.r1n)
-+ v(d1h) v(d1l) v(bit) v(test_on) v(clk) v(xdut.xs2.ftp)
++ v(d1h) v(d1l) v(bit) v(test_on) v(clk) v(rst_n) v(xdut.xs2.ftp)
 run
 set wr_singlescale
 set wr_vecnames
@@ -67,15 +67,17 @@ let r1cm = (v(xdut.r1p) + v(xdut.r1n))/2
 let d1h = v(d1h)
 let d1l = v(d1l)
 wrdata startup.txt vdda vddd vin vref vcm r1 r1cm d1h d1l
-* test mode starts at 1.4 us and runs for 26 cycles
+* Test mode is a second transient, because its CSEL code must hold from
+* power-up. It starts at 1.4 us and runs for 26 cycles.
 alterparam test=1
 reset
 tran 0.1n 4u 0 10n
 let bit = v(bit)
 let test_on = v(test_on)
 let clk = v(clk)
+let rst_n = v(rst_n)
 let ftp2 = v(xdut.xs2.ftp)
-wrdata startup_test.txt clk bit test_on ftp2
+wrdata startup_test.txt clk bit test_on rst_n ftp2
 quit
 .endc
 

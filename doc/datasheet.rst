@@ -125,7 +125,11 @@ that 1 us. The start-up bench does this and releases RST_N at 1.25 us,
 and the probe bench raises TEST_EN at 1.43 us. If test mode starts in the
 first 0.6 us, the floating stage-2 Cf plate falls to -0.24 V at slow
 before the CMFB settles, which forward-biases the junction of the open
-CFT switch, although the reading stays right.
+CFT switch, although the reading stays within 0.03 % FS (signoff sim of
+the probe with TEST_EN high from power-up and RST_N at 150 ns, schematic,
+one run a corner and input). Under the power-up order the plate stays at
+0.108 V or more at every corner (start-up bench, verification run,
+schematic).
 
 4. Operation
 ============

@@ -623,6 +623,10 @@ which they were met.
    BIT, TEST_ON 150.4 to 150.7 ns after RST_N and the pipeline start-up
    unchanged at 3 to 5 cycles (signoff sim of the start-up bench, one run
    a corner, schematic).
+   The post script now reads the RST_N edge from the run instead of a
+   constant that repeated the deck's parameter; test_entry then read 150.3
+   to 150.6 ns, 0.1 ns below the verification run of 61c3bbb, and every
+   other figure stayed the same (signoff sim, one run a corner).
 
 6.6 Probe run time with the serial word
    The decimator's word leaves 15 clocks after the frame, so the probe

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_stability_deck.py: cell includes of the stability decks
+# test_stability_deck.py: cell includes of the command-bench decks
 # ============================================================================
 
 from benches import decks

@@ -97,10 +97,12 @@ reasons. The datasheet (`doc/datasheet.rst`) gives each row at each corner.
 The model misses its SNDR row at slow by 8 dB, from the stage-1 OTA's noise
 (design notes, section 6.1). Of three design attempts on the schematic, the
 third (degenerated fold sinks and a shorter input pair) read 72.2 dB on the
-model, but it is not taken until the drawn core follows it and the probe's
-Cf plate bound is checked at every corner. The common-mode rows miss by up
-to 3.8 mV; three attempts on the common-mode mirror and loop gain are
-recorded in section 4.18 of the design notes, and none is taken yet.
+model (signoff sim of the model bench at slow), but it is not taken until
+the drawn core follows it and the probe's Cf plate bound is checked at
+every corner. The common-mode rows miss by up to 3.8 mV in the
+verification run (schematic); three attempts on the common-mode mirror and
+loop gain are recorded in section 4.18 of the design notes, and none is
+taken yet.
 
 ## 3. Drawn stage-1 core
 
