@@ -56,7 +56,7 @@ cosim-check:
 	mkdir -p build/cosim_check
 	$(PYTHON) tb/cosim_check.py build/cosim_check
 
-# datasheet plots and results table from the last whole run (needs matplotlib)
+# datasheet plots and results table from the last whole run
 datasheet:
 	$(PYTHON) doc/plots.py build/signoff --out doc
 	$(PYTHON) doc/results.py build/signoff $$(git rev-parse --short HEAD)

@@ -141,8 +141,6 @@ def test_loop_gains_give_margin_and_crossover(tmp_path):
 # ----------------------------------------------------------------------------
 
 def test_png_names_its_source(tmp_path):
-    # CI installs no matplotlib, so this test is skipped there.
-    pytest.importorskip("matplotlib")
     from doc.plots import draw_offset, pyplot, save
 
     plt = pyplot()

@@ -179,7 +179,7 @@ x = 0.6, typical corner). A probe run took 34 to 42 minutes in the
 verification run with every core busy, and 33 minutes at typical on a
 lightly loaded machine:
 
-    python3 -m pip install numpy scipy pytest klayout
+    python3 -m pip install numpy scipy pytest klayout matplotlib
     signoff sim signoff/baos.toml probe --corner typical --at xin=0.6
 
 Run the tests of the measurement code:
@@ -195,9 +195,8 @@ decimator` runs the decimator's bench and its flow into `build/decimator/`,
 `make cosim-check` runs the decimator in ngspice's d_cosim on a fixed bit
 pattern, `make signoff` draws the core and runs the whole sign-off of
 `signoff/mdac.toml` and `signoff/baos.toml`, `make datasheet` redraws the
-datasheet's plots and results table from the last whole run (it needs
-matplotlib, which CI does not install), and `bash .ci/run` does what CI
-does.
+datasheet's plots and results table from the last whole run, and `bash
+.ci/run` does what CI does.
 
 ## 6. Repository
 
