@@ -104,17 +104,17 @@ xrzn    o1p   zn    VSS   sky130_fd_pr__res_high_po w=0.69 l=6 $ matched to xrzp
 
 * Miller bank, P side
 xcbp    zp    OUTP  sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ fixed unit, always in
-xs0p    zp    CSEL0 s0p   VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ about 150 ohm on
+xs0p    zp    CSEL0 s0p   VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ LVT: 2.9 kohm at slow, where a regular device is 25 kohm
 xc0p    s0p   OUTP  sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ with the fixed unit 0.30 pF, code 01 for the MDAC
-xs1p    zp    CSEL1 s1p   VSS  sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ twice xs0p for twice the load
+xs1p    zp    CSEL1 s1p   VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ twice xs0p for twice the load
 xc1p1   s1p   OUTP  sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ with the fixed unit 0.45 pF, code 10 for the integrator
 xc1p2   s1p   OUTP  sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ with the fixed unit 0.45 pF, code 10 for the integrator
 
 * Miller bank, N side
 xcbn    zn    OUTN  sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ fixed unit, always in
-xs0n    zn    CSEL0 s0n   VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ about 150 ohm on
+xs0n    zn    CSEL0 s0n   VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ LVT: 2.9 kohm at slow, where a regular device is 25 kohm
 xc0n    s0n   OUTN  sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ with the fixed unit 0.30 pF, code 01 for the MDAC
-xs1n    zn    CSEL1 s1n   VSS  sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ twice xs0n for twice the load
+xs1n    zn    CSEL1 s1n   VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ twice xs0n for twice the load
 xc1n1   s1n   OUTN  sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ with the fixed unit 0.45 pF, code 10 for the integrator
 xc1n2   s1n   OUTN  sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ with the fixed unit 0.45 pF, code 10 for the integrator
 

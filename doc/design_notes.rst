@@ -521,6 +521,75 @@ which they were met.
    the drawn core from a configuration that adds it, and it is to return
    once the common-mode error is mended.
 
+5.4 Chain of the drawn core at slow
+   With the extracted core in both stages, the front end in pipeline mode
+   read 0.177 % FS on the chain fit at slow, against 0.1 (the project row
+   chain_drawn of the drawn core's configuration, which runs the chain
+   bench with that core, the comparators and clkgen; signoff sim, one run a
+   corner, on commit 62b8b59 with the row added). It read 0.022 at typical,
+   0.090 at slow_hot and 0.037 at fast. The worst levels were those after
+   a stage-2 decision change, where the stage-2 output steps by about 0.6 V
+   into amplify: r2 then crept by 35 mV over the last 30 ns of the phase
+   (time constant about 17 ns) and ended 10 to 15 mV short. On the
+   schematic, in the run of attempt 1 below, it crept by 34 mV and ended
+   a few millivolts short; the schematic chain read 0.072 % FS at slow in
+   the verification run of .ci/run on commit 61c3bbb.
+
+   Three attempts on clkgen first, each one run of the chain bench at slow
+   on the extracted core, none taken:
+
+   1. Stage 2's DAC lines on main phase 1 in pipeline mode, one delay step
+      earlier, since the stage-2 comparators have decided by then:
+      0.182 % FS.
+   2. The same for stage 1 on main phase 2: 0.206 % FS.
+   3. Stage 1's DAC lines and CFO1 released one step after main phase 2,
+      so that stage 2's bootstrapped input switches open before stage 1
+      lets go of its output: 0.171 % FS (0.055 on the schematic).
+
+   A run that saved the stage-2 OTA's inner nets showed why none of them
+   helped. The summing nodes stayed 17 mV apart 10 ns into the step and
+   4 mV at the end of the phase while the output moved at under 1 mV/ns,
+   so the first stage drove its Miller capacitance through a slow path.
+   In pipeline mode CSEL0 switches the second Miller unit in through xs0p
+   and xs0n, regular NMOS devices with their gates at VDDD and their
+   channels at zp and zn, about 0.79 V. At slow they sit below threshold:
+   an operating point at ss, -40 C and 1.62 V gives 25 kohm for w = 4 um,
+   against 2.9 kohm for the LVT device of the same size. The unit then
+   hung from the first stage's output through 25 kohm, a doublet that
+   settles over tens of nanoseconds. The wrong-way run before amplify (the
+   output rose by 0.2 V) comes from the bootstrapped switches' charge on
+   the floating summing nodes in the 5 ns between the phases and ends when
+   the loop closes.
+
+   The four Miller select switches (xs0p, xs0n and, for test mode, xs1p
+   and xs1n) are now LVT devices of the same sizes, in the schematic and in
+   the layout script; DRC and LVS of the drawn core pass. Row chain_drawn
+   then read 0.032 % FS at typical, 0.086 at slow, 0.096 at slow_hot and
+   0.035 at fast, the worst being the top level (+0.8125 V, beyond full
+   scale), where r2 reaches 0.84 V. The schematic chain read 0.017 % FS
+   at slow and 0.037 at fast (signoff sim, one run a corner).
+   The intended second Miller unit at slow raises pm_mdac there from 80.9
+   to 84.3 degrees and lowers pm_cmfb from 60.4 to 54.4 (signoff sim of
+   the stability bench, one run a corner). Row cm_stage1 at slow rose from
+   10.15 to 13.24 mV, at -FS, where the common mode has settled by the end
+   of the phase; the cause is not traced yet (signoff sim of the residue
+   bench, one run).
+   In the same runs the extracted core's residue read 0.022, 0.013, 0.010
+   and 0.031 % FS at typical, slow, slow_hot and fast, and its output
+   common mode (cm_drawn) 18.6, 74.8, 20.8 and 12.4 mV, 57.9 at slow
+   before. At slow the supply row read 0.545 mV in its worst of ten
+   samples (0.599 before), the model's SNDR 62.91 dB (62.23) and its swing
+   109.8 mV (111.9), and the tail headroom 215.97 mV against its 215 (216.2).
+   At the crossed corner of 4.24 the common-mode loop keeps 41.5 degrees
+   (42.3 before). The start-up rows at slow and fast did not move by more
+   than 0.3 ns or 0.01 V.
+   The probe at slow read 0.078 % FS at x = +0.6 (0.029 or less before),
+   the model agreed within 0.085 % FS, the order margins stayed above
+   0.61 ns, the floating Cf plate stayed at 0.155 V or more (0.218 before)
+   and the test-mode common mode read 9.1, 7.6 and 12.8 mV at x = -0.6, 0
+   and +0.6 (13.8 and 10.2 mV at -0.6 and +0.6 before; signoff sim of the
+   probe, one run an input).
+
 6. Model and decimator
 ======================
 

@@ -114,6 +114,9 @@ sampling and feedback units of both sides in one array inside a ring of
 dummies, and the OTA on top, all mirrored about one vertical axis. It passes
 the kit's KLayout DRC deck, Magic's DRC and LVS, and is extracted with
 capacitance only (`signoff run signoff/mdac.toml --only drc,lvs,pex`).
+Its configuration simulates the extracted core in the residue bench and in
+the chain bench, where both stages are the drawn core and the comparators
+and clkgen decide the DAC (row chain_drawn, at slow and slow_hot).
 
 | Figure | Value |
 |---|---|
