@@ -199,7 +199,7 @@ takes 2,464 um2 in 295 of the kit's high-density standard cells, taps included
 
 The table below gives every row of the specification's limits and the
 project's own rows, worst over the inputs and mismatch samples of each
-corner, from the verification run of ``.ci/run`` on commit 61c3bbb. The
+corner, from the verification run of ``.ci/run`` on commit d495524. The
 run that gave each figure is named beside it (x is the probe input, a
 sample a fixed-seed mismatch draw). Figures of the model come from the
 numpy and scipy model fed by block runs of the schematic at the same
@@ -276,7 +276,9 @@ capacitance, and passes the kit's KLayout DRC deck, Magic's DRC and LVS.
 The rows below are not met today. Each stands in the sign-off's pending
 list with its best figure and reason, and the design notes give the causes.
 
-The table below lists them with their best figure.
+The table below lists them with their figures in the verification run of
+``.ci/run`` on commit d495524 (schematic unless named); the crossed-corner
+margin comes from one run of the stability bench outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -285,23 +287,23 @@ The table below lists them with their best figure.
      - Figure
      - Limit
    * - supply
-     - 0.599 mV at slow, mismatch sample 4
+     - 0.545 mV at slow, mismatch sample 6
      - 0.5 mV
    * - model_sndr
-     - 62.2 dB at slow (model)
+     - 62.9 dB at slow (model)
      - 70 dB
    * - offset_test
-     - 12 of 16 samples beyond 0.5 % FS, worst 3.39 % FS
+     - 14 of 16 samples beyond 0.5 % FS, worst 2.99 % FS
      - 0.5 % FS, every sample
    * - cm_stage1, cm_pipeline, cm_test
-     - 10.15, 10.88 and 13.83 mV
+     - 13.24, 10.81 and 12.83 mV
      - 10 mV
    * - cm_drawn (extracted core)
-     - 57.9 mV at slow
+     - 74.8 mV at slow
      - 10 mV
    * - stage 1 extracted in the front end
      - the front end's benches still simulate the schematic
      - extracted stage 1
    * - crossed corners
-     - pm_cmfb 42.3 deg at ss, 1.62 V, 85 C, low R and C
+     - pm_cmfb 41.5 deg at ss, 1.62 V, 85 C, low R and C
      - 45 deg

@@ -588,7 +588,10 @@ which they were met.
    0.61 ns, the floating Cf plate stayed at 0.155 V or more (0.218 before)
    and the test-mode common mode read 9.1, 7.6 and 12.8 mV at x = -0.6, 0
    and +0.6 (13.8 and 10.2 mV at -0.6 and +0.6 before; signoff sim of the
-   probe, one run an input).
+   probe, one run an input). The verification run of .ci/run on commit
+   d495524 read the same values as these runs for all 118 figures that
+   both produced, and over all twelve probe runs the Cf plate stayed at
+   0.114 V or more (fast, x = +0.6) and the probe read within 0.078 % FS.
 
 6. Model and decimator
 ======================
