@@ -128,7 +128,7 @@ before the CMFB settles, which forward-biases the junction of the open
 CFT switch, although the reading stays within 0.03 % FS (signoff sim of
 the probe with TEST_EN high from power-up and RST_N at 150 ns, schematic,
 one run a corner and input). Under the power-up order the plate stays at
-0.108 V or more at every corner (start-up bench, verification run,
+0.108 V or more at every corner (start-up bench, verification run of ``.ci/run`` on commit d495524,
 schematic).
 
 4. Operation
@@ -189,7 +189,7 @@ in progress and holds TEST_OUT low.
 The probe's reading is x = W/2048 - 1 in units of Vref. The decimator has
 36 flip-flops, all on the falling edge with an asynchronous reset, and
 takes 2,464 um2 in 295 of the kit's high-density standard cells, taps included
-(decimator_flow bench, verification run).
+(decimator_flow bench, verification run of ``.ci/run`` on commit d495524).
 
 5. Characteristics
 ==================
@@ -212,10 +212,11 @@ pending list of the sign-off with their reasons.
 5.2 Probe transfer
 ------------------
 
-The probe reads the input within 0.044 % FS at every corner, at 0
+The probe reads the input within 0.078 % FS at every corner, at 0
 and +-60 % FS, from one 128-bit frame after 12 settling bits (schematic,
-verification run). The model's long-average DC transfer at the same corner
-and input agrees with the transistor frame within 0.049 % FS.
+verification run of ``.ci/run`` on commit d495524; the worst is slow,
++60 % FS). The model's long-average DC transfer at the same corner and
+input agrees with the transistor frame within 0.085 % FS.
 
 .. image:: probe_transfer.png
 
@@ -224,7 +225,7 @@ and input agrees with the transistor frame within 0.049 % FS.
 
 The stage-1 residue at the end of amplify over 33 DC levels, and its error
 after the offset is removed, for the schematic and for the extracted core,
-are plotted below (verification run).
+are plotted below (verification run of ``.ci/run`` on commit d495524).
 
 .. image:: residue_transfer.png
 
@@ -232,7 +233,7 @@ are plotted below (verification run).
 --------------
 
 The stage-1 loop gains at typical in the MDAC and in the integrator
-configuration are plotted below (schematic, verification run).
+configuration are plotted below (schematic, verification run of ``.ci/run`` on commit d495524).
 
 .. image:: loop_gain.png
 
@@ -241,9 +242,10 @@ configuration are plotted below (schematic, verification run).
 
 The model's output spectrum at slow, with a 4.6 kHz tone at 60 % FS over
 2^18 cycles under a Hann window, is plotted below. It gives an SNDR of
-62.2 dB at OSR 128 against 70 dB, with 260 uV of in-band noise,
-mostly the stage-1 OTA's thermal and flicker noise multiplied by the
-summing node's island capacitance. This row is open.
+62.9 dB at OSR 128 against 70 dB, with 240 uV of in-band noise (verification
+run of ``.ci/run`` on commit d495524), mostly the stage-1 OTA's thermal and
+flicker noise multiplied by the summing node's island capacitance. This row
+is open.
 
 .. image:: model_spectrum.png
 
@@ -252,8 +254,8 @@ summing node's island capacitance. This row is open.
 
 The input-referred offset of the stage-1 integrator in test mode over the
 16 fixed-seed mismatch samples at typical is plotted below (schematic,
-verification run). It is the probe's offset, which calibration-free gain
-does not remove. 12 of 16 samples exceed 0.5 % FS, so this
+verification run of ``.ci/run`` on commit d495524). It is the probe's offset, which calibration-free gain
+does not remove. 14 of 16 samples exceed 0.5 % FS, so this
 row is open.
 
 .. image:: offset_test.png
