@@ -571,9 +571,11 @@ which they were met.
    The intended second Miller unit at slow raises pm_mdac there from 80.9
    to 84.3 degrees and lowers pm_cmfb from 60.4 to 54.4 (signoff sim of
    the stability bench, one run a corner). Row cm_stage1 at slow rose from
-   10.15 to 13.24 mV, at -FS, where the common mode has settled by the end
-   of the phase; the cause is not traced yet (signoff sim of the residue
-   bench, one run).
+   10.15 to 13.24 mV: the stage-1 common mode at -FS and +FS ends the
+   phase at -13.2 and -13.0 mV, against -7.6 and -10.2 mV before, flat
+   over its last 4 ns in both (signoff sim of the residue bench at slow on
+   commits 62b8b59 and d495524). Why the end-of-phase level moves with the
+   Miller unit is not traced yet.
    In the same runs the extracted core's residue read 0.022, 0.013, 0.010
    and 0.031 % FS at typical, slow, slow_hot and fast, and its output
    common mode (cm_drawn) 18.6, 74.8, 20.8 and 12.4 mV, 57.9 at slow

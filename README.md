@@ -103,9 +103,8 @@ the drawn core follows it and the probe's Cf plate bound is checked at
 every corner. The common-mode rows miss by up to 3.2 mV in the
 verification run (schematic); three attempts on the common-mode mirror and
 loop gain are recorded in section 4.18 of the design notes, and none is
-taken yet. With the Miller select switches now LVT devices (design notes,
-section 5.4) cm_stage1 at slow rose from 10.15 to 13.24 mV, and the
-extracted core's common mode (cm_drawn) at slow from 57.9 to 74.8 mV.
+taken yet. Row cm_stage1 misses at -FS at slow, where the common mode has
+settled by the end of the phase (design notes, section 5.4).
 
 ## 3. Drawn stage-1 core
 
