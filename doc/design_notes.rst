@@ -576,6 +576,12 @@ which they were met.
    over its last 4 ns in both (signoff sim of the residue bench at slow on
    commits 62b8b59 and d495524). Why the end-of-phase level moves with the
    Miller unit is not traced yet.
+   On the extracted stage the stability bench, run from a throw-away
+   configuration that adds it to the drawn core's as in 5.3, read 71.3
+   degrees in the MDAC, 81.5 in the integrator configuration and 73.2 in
+   stage 2 at fast; at slow_hot it stopped as it does at typical and slow,
+   with the loop instance's operating point 14.0 mV in common mode from the
+   transient's held level (one run a corner, on commit eeb85e6).
    In the same runs the extracted core's residue read 0.022, 0.013, 0.010
    and 0.031 % FS at typical, slow, slow_hot and fast, and its output
    common mode (cm_drawn) 18.6, 74.8, 20.8 and 12.4 mV, 57.9 at slow
