@@ -114,7 +114,7 @@ xc1p2   s1p   OUTP  sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ with the fixed unit
 xcbn    zn    OUTN  sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ fixed unit, always in
 xs0n    zn    CSEL0 s0n   VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ LVT: 2.9 kohm at slow, where a regular device is 25 kohm
 xc0n    s0n   OUTN  sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ with the fixed unit 0.30 pF, code 01 for the MDAC
-xs1n    zn    CSEL1 s1n   VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ twice xs0n for twice the load
+xs1n    zn    CSEL1 s1n   VSS  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ twice xs0n for twice the load
 xc1n1   s1n   OUTN  sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ with the fixed unit 0.45 pF, code 10 for the integrator
 xc1n2   s1n   OUTN  sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ with the fixed unit 0.45 pF, code 10 for the integrator
 

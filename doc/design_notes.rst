@@ -567,10 +567,11 @@ which they were met.
    then read 0.032 % FS at typical, 0.086 at slow, 0.096 at slow_hot and
    0.035 at fast, the worst being the top level (+0.8125 V, beyond full
    scale), where r2 reaches 0.84 V. The schematic chain read 0.017 % FS
-   at slow and 0.037 at fast (signoff sim, one run a corner).
+   at slow and 0.037 at fast (signoff sim, one run a corner; the other
+   figures of this section are of the schematic unless named extracted).
    The intended second Miller unit at slow raises pm_mdac there from 80.9
-   to 84.3 degrees and lowers pm_cmfb from 60.4 to 54.4 (signoff sim of
-   the stability bench, one run a corner). Row cm_stage1 at slow rose from
+   to 84.3 degrees and lowers pm_cmfb from 60.4 to 54.4 (schematic,
+   signoff sim of the stability bench, one run a corner). Row cm_stage1 at slow rose from
    10.15 to 13.24 mV: the stage-1 common mode at -FS and +FS ends the
    phase at -13.2 and -13.0 mV, against -7.6 and -10.2 mV before, flat
    over its last 4 ns in both (signoff sim of the residue bench at slow on

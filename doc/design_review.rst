@@ -300,9 +300,9 @@ the project's own configuration.
      - Bypass off in every deck.
      - [spice] options of both configurations.
    * - F18
-     - Pipeline mode at slow with the drawn core in both stages: chain
-       0.177 % FS. The regular-Vt Miller select switches (25 kohm there)
-       left a slow doublet.
+     - Pipeline mode at slow, drawn core in both stages: chain 0.177 % FS
+       (extracted, signoff sim). Regular-Vt Miller select switches (25 kohm
+       there) left a slow doublet.
      - serious
      - LVT select switches (2.9 kohm at slow).
      - project row chain_drawn (drawn core's configuration).
