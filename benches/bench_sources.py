@@ -71,14 +71,14 @@ def line_source(name, codes):
 # Offset bench: pipeline mode at d = 0 up to cycle 8, then the clear cycle
 # and eight integrating cycles of test mode with y alternating.
 TEST_START, TEST_CYCLES = 8, 17
-P1, P2, P2E = (1.4, 49.4), (51.4, 99.4), (50.9, 98.9)
+P1, P2, P1E, P2E = (1.4, 49.4), (51.4, 99.4), (0.9, 48.9), (50.9, 98.9)
 
 
 def test_controls(cycle):
     """Stage-1 controls closed in each phase of a cycle: {line: [(rise, fall), ...]}."""
     if cycle < TEST_START:
         return {"cfi1": [P1], "cfo1": [P2], "inb1": [P1], "dpa1": [P2], "dpb1": [P2], "dnc1": [P2],
-                "cft1": [(0.0, PERIOD)]}
+                "cft1": [(0.0, PERIOD)], "osh1": [P1E]}
     if cycle == TEST_START:
         return {"cfo1": [(0.0, PERIOD)], "cft1": [(0.0, P2E[1])]}
     closed = {"cfo1": [P2], "cft1": [P2E]}
@@ -116,8 +116,9 @@ def dac_deck():
 def controls_deck():
     notes = ["* Stage 1 runs in pipeline mode at d = 0 up to cycle 8, which is the",
              "* clear cycle of test mode, then integrates for eight cycles with y = +1",
-             "* in odd and -1 in even cycles. CFT opens 0.5 ns before CFO and the DAC."]
-    names = ["cft1", "cfi1", "cfo1", "inb1", "dpa1", "dpb1", "dna1", "dnc1"]
+             "* in odd and -1 in even cycles. CFT opens 0.5 ns before CFO and the DAC.",
+             "* The output short closes with TOP in pipeline mode only, as clkgen has it."]
+    names = ["cft1", "osh1", "cfi1", "cfo1", "inb1", "dpa1", "dpb1", "dna1", "dnc1"]
     return header("offset_controls.sp", "stage-1 controls of the offset bench", notes) + "".join(
         control_source(name) for name in names)
 

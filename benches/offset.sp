@@ -30,8 +30,8 @@ vcs0 csel0s 0 pwl(0 {vddd} 800n {vddd} 800.2n {cselt0*vddd})
 rcs0 csel0s csel0 100
 .param cselt1=1 cselt0=0
 
-*                                                           CMS CMA TOP CFT  CFI  CFO  INA INB  INC  IND  DPA  DPB  DPC DPD DNA  DNB DNC  DND
-xs1 vdda vddd 0 vinp vinn r1p r1n refp refn vcm ibias1 csel1 csel0 p1 p2 p1e cft1 cfi1 cfo1 p1 inb1 inb1 inb1 dpa1 dpb1 lo lo dna1 lo dnc1 dnc1 mdac
+*                                                           CMS CMA TOP OSH CFT  CFI  CFO  INA INB  INC  IND  DPA  DPB  DPC DPD DNA  DNB DNC  DND
+xs1 vdda vddd 0 vinp vinn r1p r1n refp refn vcm ibias1 csel1 csel0 p1 p2 p1e osh1 cft1 cfi1 cfo1 p1 inb1 inb1 inb1 dpa1 dpb1 lo lo dna1 lo dnc1 dnc1 mdac
 
 * ----------------------------------------------------------------------------
 * Run: 8 pipeline cycles, the clear cycle and 8 integrating cycles

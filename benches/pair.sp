@@ -39,8 +39,8 @@ vlo lo 0 0
 * Stage 2 and the sub-ADC comparators
 * ----------------------------------------------------------------------------
 
-*                                                           CMS CMA TOP CFT CFI CFO INA INB INC IND DPA DPB DPC DPD DNA DNB DNC DND
-xs2 vdda vddd 0 r1p r1n resp resn refp refn vcm ibias2 csel1 csel0 p2 p1 p2e hi p2 p1 p2 p2 p2 p2
+*                                                           CMS CMA TOP OSH CFT CFI CFO INA INB INC IND DPA DPB DPC DPD DNA DNB DNC DND
+xs2 vdda vddd 0 r1p r1n resp resn refp refn vcm ibias2 csel1 csel0 p2 p1 p2e p2e hi p2 p1 p2 p2 p2 p2
 + p1 p1 lo lo lo lo p1 p1 mdac
 
 xc1h vddd 0 vinp vinn refp refn vcm p1e ck1 vddd 0 d1h d1hn comparator

@@ -60,13 +60,13 @@ lh node src 1e15
 .ends cmhold
 
 * ---- A: stage 1, MDAC configuration (d = 0), pipeline CSEL
-*                                                      TOP CFT CFI CFO INA INB INC IND DPA DPB DPC DPD DNA DNB DNC DND
+*                                                      TOP  OSH  CFT CFI CFO INA INB INC IND DPA DPB DPC DPD DNA DNB DNC DND
 xa vdda_ac vddd_ac 0 vcm_ac vcm_ac aop aon refp_ac refn_ac vcm_ac iba csp1 csp0 soff son
-+ soff soff soff son soff soff soff soff son son soff soff soff soff son son mdac
++ soff soff soff soff son soff soff soff soff son son soff soff soff soff son son mdac
 xar vdda_ac vddd_ac 0 vcm_ac vcm_ac arp arn refp_ac refn_ac vcm_ac ibar csp1 csp0 soff son
-+ soff soff soff soff soff soff soff soff son son soff soff soff soff son son mdac
++ soff soff soff soff soff soff soff soff soff son son soff soff soff soff son son mdac
 xal vdda_ac vddd_ac 0 aop aon alp aln refp_ac refn_ac vcm_ac ibal csp1 csp0 son soff
-+ son son son soff son son son son soff soff soff soff soff soff soff soff mdac
++ son son son son soff son son son son soff soff soff soff soff soff soff soff mdac
 xac1 vddd_ac 0 aop aon refp_ac refn_ac vcm_ac son soff vddd_ac 0 ac1p ac1n comparator
 xac2 vddd_ac 0 aop aon refp_ac refn_ac vcm_ac son soff 0 0 ac2p ac2n comparator
 cwaop aop 0 50f
@@ -112,11 +112,11 @@ iibal vdda_ac ibal dc 10u
 
 * ---- B: stage 1, integrator configuration (y = +1), test CSEL
 xb vdda_ac vddd_ac 0 vcm_ac vcm_ac bop bon refp_ac refn_ac vcm_ac ibb cst1 cst0 soff son
-+ soff soff soff son soff soff soff soff son soff soff soff soff soff soff soff mdac
++ soff soff soff soff son soff soff soff soff son soff soff soff soff soff soff soff mdac
 xbr vdda_ac vddd_ac 0 vcm_ac vcm_ac brp brn refp_ac refn_ac vcm_ac ibbr cst1 cst0 soff son
-+ soff soff soff soff soff soff soff soff son soff soff soff soff soff soff soff mdac
++ soff soff soff soff soff soff soff soff soff son soff soff soff soff soff soff soff mdac
 xbl vdda_ac vddd_ac 0 bop bon blp bln refp_ac refn_ac vcm_ac ibbl cst1 cst0 son soff
-+ son soff soff soff son son son son soff soff soff soff soff soff soff soff mdac
++ son soff soff soff soff son son son son soff soff soff soff soff soff soff soff mdac
 xbc1 vddd_ac 0 bop bon refp_ac refn_ac vcm_ac son soff vddd_ac 0 bc1p bc1n comparator
 xbc2 vddd_ac 0 bop bon refp_ac refn_ac vcm_ac son soff 0 0 bc2p bc2n comparator
 cwbop bop 0 50f
@@ -176,9 +176,9 @@ iibbl vdda_ac ibbl dc 10u
 
 * ---- C: stage 2, MDAC configuration (d = 0), pipeline CSEL
 xc vdda_ac vddd_ac 0 vcm_ac vcm_ac cop con refp_ac refn_ac vcm_ac ibc csp1 csp0 soff son
-+ soff soff soff son soff soff soff soff son son soff soff soff soff son son mdac
++ soff soff soff soff son soff soff soff soff son son soff soff soff soff son son mdac
 xcr vdda_ac vddd_ac 0 vcm_ac vcm_ac crp crn refp_ac refn_ac vcm_ac ibcr csp1 csp0 soff son
-+ soff soff soff soff soff soff soff soff son son soff soff soff soff son son mdac
++ soff soff soff soff soff soff soff soff soff son son soff soff soff soff son son mdac
 xcl 0 vddd_ac cop con vcm_ac backend_load
 xcc1 vddd_ac 0 cop con refp_ac refn_ac vcm_ac son soff vddd_ac 0 cc1p cc1n comparator
 xcc2 vddd_ac 0 cop con refp_ac refn_ac vcm_ac son soff 0 0 cc2p cc2n comparator
@@ -210,9 +210,9 @@ iibcr vdda_ac ibcr dc 10u
 
 * ---- D: stage 2, integrator configuration (y = +1), test CSEL
 xd vdda_ac vddd_ac 0 vcm_ac vcm_ac dop don refp_ac refn_ac vcm_ac ibd cst1 cst0 soff son
-+ soff soff soff son soff soff soff soff son son son soff soff soff soff son mdac
++ soff soff soff soff son soff soff soff soff son son son soff soff soff soff son mdac
 xdr vdda_ac vddd_ac 0 vcm_ac vcm_ac drp drn refp_ac refn_ac vcm_ac ibdr cst1 cst0 soff son
-+ soff soff soff soff soff soff soff soff son son son soff soff soff soff son mdac
++ soff soff soff soff soff soff soff soff soff son son son soff soff soff soff son mdac
 xdl 0 vddd_ac dop don vcm_ac backend_load
 xdc1 vddd_ac 0 dop don refp_ac refn_ac vcm_ac son soff vddd_ac vddd_ac dc1p dc1n comparator
 xdc2 vddd_ac 0 dop don refp_ac refn_ac vcm_ac son soff 0 0 dc2p dc2n comparator
@@ -250,13 +250,13 @@ vinjcm injcm 0 dc 0 ac 1
 
 .subckt cm_loop vdda vss vcm hold injcm cms cma csel1 csel0 ret
 + params: cload=1p
-xcore vdda vss vi vi op on vi ib csel1 csel0 cin vb ota_core
+xcore vdda vss vi vi op on vi ib csel1 csel0 cms cin vb ota_core
 bservo sv0 0 v = v(hold) + 10*((v(op) + v(on))/2 - v(vcm))
 lservo sv0 sv 1g
 csv sv 0 1
 bin cin 0 v = v(sv) + v(injcm)
 xcmfb vdda vss op on vcm cms cma ret vb ota_cmfb
-xdummy vdda vss vd vd dp dn vd ibd csel1 csel0 ret vbd ota_core
+xdummy vdda vss vd vd dp dn vd ibd csel1 csel0 cms ret vbd ota_core
 xret ret dp dn hold vcm cmhold
 ib vdda ib dc 10u
 ibd vdda ibd dc 10u

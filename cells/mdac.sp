@@ -7,12 +7,12 @@
 .include mdac_switches.sp
 
 .subckt mdac VDDA VDDD VSS INP INN OUTP OUTN REFP REFN VCM IBIAS CSEL1 CSEL0
-+ CMS CMA TOP CFT CFI CFO INA INB INC IND DPA DPB DPC DPD DNA DNB DNC DND
++ CMS CMA TOP OSH CFT CFI CFO INA INB INC IND DPA DPB DPC DPD DNA DNB DNC DND
 
 * amplifier
 * OUTP rises with the OTA's INP, so the P-side summing node, which Cf ties
 * to OUTP, goes to INN.
-xota VDDA VSS sumn sump OUTP OUTN VCM vcmi IBIAS CSEL1 CSEL0 CMS CMA ota
+xota VDDA VSS sumn sump OUTP OUTN VCM vcmi IBIAS CSEL1 CSEL0 CMS CMA OSH ota
 
 * capacitor arrays
 xcaps VSS sump sumn ftp ftn fbp fbn bap bbp bcp bdp ban bbn bcn bdn mdac_caps

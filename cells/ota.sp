@@ -6,7 +6,7 @@
 * Core: bias, VCMI, both stages, Miller bank
 * ----------------------------------------------------------------------------
 
-.subckt ota_core VDDA VSS INP INN OUTP OUTN VCMI IBIAS CSEL1 CSEL0 cmc vbref
+.subckt ota_core VDDA VSS INP INN OUTP OUTN VCMI IBIAS CSEL1 CSEL0 OSH cmc vbref
 
 * bias reference and mirrors
 xmref   IBIAS IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ takes the 10 uA IBIAS
@@ -29,8 +29,8 @@ xmrc    q     vcn   rs    VSS  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 
 xmrk    q     vcp   rt    VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58       $ PMOS cascode over 2
 xmrd1   rt    q     VDDA  VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ one top finger, its gate is the balancing vcmp
 xmrd2   rt    q     VDDA  VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ one top finger
-xmrm    vbref q     VDDA  VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ one xmcd finger at the same drain voltage
-xmnrf   vbref vbref VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ one xmcm finger
+xmrm    vbref q     VDDA  VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58         $ one xmcd finger at the same drain voltage
+xmnrf   vbref vbref VSS   VSS  sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58         $ one xmcm finger
 
 * second-stage load reference
 xmnbl   vbl   IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ 10 uA
@@ -77,26 +77,30 @@ xmcn    o1n   vcn   fn    VSS  sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 
 xmcp    o1p   vcn   fp    VSS  sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58        $ matched to xmcn
 xmkn    o1n   vcp   tn    VDDA sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58      $ PMOS cascode
 xmkp    o1p   vcp   tp    VDDA sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58      $ matched to xmkn
-xmqn1   tn    vcmp  VDDA  VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ top source in four fingers, set by the CMFB
-xmqn2   tn    vcmp  VDDA  VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ top source in four fingers, set by the CMFB
-xmqn3   tn    vcmp  VDDA  VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ top source in four fingers, set by the CMFB
-xmqn4   tn    vcmp  VDDA  VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ top source in four fingers, set by the CMFB
+xmqn1   tn    vcmp  VDDA  VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ top source in four fingers, two set by the CMFB
+xmqn2   tn    vcmp  VDDA  VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ top source in four fingers, two set by the CMFB
+xmqn3   tn    q     VDDA  VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ two fingers on the reference's q halve the common-mode loop gain
+xmqn4   tn    q     VDDA  VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ two fingers on the reference's q halve the common-mode loop gain
 xmqp1   tp    vcmp  VDDA  VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ matched to xmqn
 xmqp2   tp    vcmp  VDDA  VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ matched to xmqn
-xmqp3   tp    vcmp  VDDA  VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ matched to xmqn
-xmqp4   tp    vcmp  VDDA  VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ matched to xmqn
+xmqp3   tp    q     VDDA  VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ matched to xmqn3
+xmqp4   tp    q     VDDA  VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ matched to xmqn4
 
 * common-mode control
-xmcm1   vcmp  cmc   VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ turns the CMFB level into current
-xmcm2   vcmp  cmc   VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ turns the CMFB level into current
-xmcd1   vcmp  vcmp  VDDA  VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ gain of 2 into each top source
-xmcd2   vcmp  vcmp  VDDA  VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ gain of 2 into each top source
+xmcm1   vcmp  cmc   VSS   VSS  sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58         $ turns the CMFB level into current, long to match xmnrf at another drain voltage
+xmcm2   vcmp  cmc   VSS   VSS  sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58         $ turns the CMFB level into current, long to match xmnrf at another drain voltage
+xmcd1   vcmp  vcmp  VDDA  VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58         $ one to one into the two CMFB fingers of each side
+xmcd2   vcmp  vcmp  VDDA  VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58         $ one to one into the two CMFB fingers of each side
 
 * second stage
 xmdp    OUTP  o1n   VSS   VSS  sky130_fd_pr__nfet_01v8 w=30 l=0.25 ad=8.7 as=8.7 pd=60.58 ps=60.58       $ gm2, low overdrive for swing
 xmdn    OUTN  o1p   VSS   VSS  sky130_fd_pr__nfet_01v8 w=30 l=0.25 ad=8.7 as=8.7 pd=60.58 ps=60.58       $ matched to xmdp
 xmlp    OUTP  vbl   VDDA  VDDA sky130_fd_pr__pfet_01v8 w=160 l=0.5 ad=46.4 as=46.4 pd=320.58 ps=320.58   $ 150 uA load, wide for swing
 xmln    OUTN  vbl   VDDA  VDDA sky130_fd_pr__pfet_01v8 w=160 l=0.5 ad=46.4 as=46.4 pd=320.58 ps=320.58   $ matched to xmlp
+
+* output short while the stage samples in pipeline mode (OSH)
+xosh    o1n   OSH   o1p   VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ OSH: first stage shorted, so the second stage has no differential drive
+xosho   OUTP  OSH   OUTN  VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ OSH: outputs shorted, so the sampling phase leaves them off the rails
 
 * Miller nulling resistors
 xrzp    o1n   zp    VSS   sky130_fd_pr__res_high_po w=0.69 l=6 $ about 3.3 kohm, a triode NMOS here peaked at slow
@@ -188,7 +192,7 @@ xdcn    cmc   CMS   cmc   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12
 * The common-mode loop crossed over near 80 MHz with 42 degrees at typical.
 * A fixed capacitor on cmc divides the sense and refresh capacitors down and
 * moves the crossover below the mirror pole.
-xccm    cmc   VSS   sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.2 pF, four times the sense and refresh units together
+xccm    cmc   VSS   sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.6 pF, twice the sense and refresh units together
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads
@@ -205,7 +209,7 @@ cwbn    bn    VSS   2f
 * OTA
 * ----------------------------------------------------------------------------
 
-.subckt ota VDDA VSS INP INN OUTP OUTN VCM VCMI IBIAS CSEL1 CSEL0 CMS CMA
-xcore   VDDA VSS INP INN OUTP OUTN VCMI IBIAS CSEL1 CSEL0 cmc vbref ota_core
+.subckt ota VDDA VSS INP INN OUTP OUTN VCM VCMI IBIAS CSEL1 CSEL0 CMS CMA OSH
+xcore   VDDA VSS INP INN OUTP OUTN VCMI IBIAS CSEL1 CSEL0 OSH cmc vbref ota_core
 xcmfb   VDDA VSS OUTP OUTN VCM CMS CMA cmc vbref ota_cmfb
 .ends ota

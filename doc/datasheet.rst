@@ -29,8 +29,13 @@ reuse of the blocks in test mode.
 Each ``mdac`` holds a fully differential two-stage Miller OTA with a
 switched-capacitor CMFB and a Miller capacitor bank selected by CSEL[1:0],
 four sampling and four feedback ``cap_mim_m3_1`` units per side, and
-bootstrapped NMOS switches. The stage-1 core is drawn by one klayout.db
-script and extracted with capacitance only.
+bootstrapped NMOS switches. While a stage samples in pipeline mode, its
+output short OSH ties the OTA's first-stage outputs together and OUTP to
+OUTN, so the idle outputs leave the rails; it stays open in test mode,
+where the plan's switch table closes it too, because the floating Cf
+plates would follow the outputs down (design notes, section 5.5). The
+stage-1 core is drawn by one klayout.db script and extracted with
+capacitance only.
 
 2. Pins
 =======
@@ -267,7 +272,7 @@ The stage-1 core is drawn by ``layout/mdac.py``: the switch array at the
 bottom, the capacitor array above it with the sampling and feedback units
 of both sides in one common-centroid array inside a ring of dummies, and
 the OTA on top, all mirrored about one vertical axis. It is
-232.05 x 362.45 um (84,107 um2) with 2,741 fF of extracted wiring
+232.05 x 369.25 um (85,684 um2) with 2,888 fF of extracted wiring
 capacitance, and passes the kit's KLayout DRC deck, Magic's DRC and LVS.
 
 .. image:: mdac_layout.png
@@ -279,8 +284,7 @@ The rows below are not met today. Each stands in the sign-off's pending
 list with its best figure and reason, and the design notes give the causes.
 
 The table below lists them with their figures in the verification run of
-``.ci/run`` on commit d495524 (schematic unless named); the crossed-corner
-margin comes from one run of the stability bench outside CI.
+``.ci/run`` on commit COMMIT (schematic unless named).
 
 .. list-table::
    :header-rows: 1
@@ -288,24 +292,20 @@ margin comes from one run of the stability bench outside CI.
    * - Item
      - Figure
      - Limit
-   * - supply
-     - 0.545 mV at slow, mismatch sample 6
-     - 0.5 mV
    * - model_sndr
      - 62.9 dB at slow (model)
      - 70 dB
    * - offset_test
-     - 14 of 16 samples beyond 0.5 % FS, worst 2.99 % FS
+     - 12 of 16 samples beyond 0.5 % FS, worst 2.99 % FS
      - 0.5 % FS, every sample
-   * - cm_stage1, cm_pipeline, cm_test
-     - 13.24, 10.81 and 12.83 mV
-     - 10 mV
    * - cm_drawn (extracted core)
-     - 74.8 mV at slow
+     - 14.05 mV at slow
      - 10 mV
    * - stage 1 extracted in the front end
      - the front end's benches still simulate the schematic
      - extracted stage 1
-   * - crossed corners
-     - pm_cmfb 41.5 deg at ss, 1.62 V, 85 C, low R and C
-     - 45 deg
+
+The crossed corners of the specification's ranges that the locked corners
+leave out (eleven, design notes, section 4.24) met every row of the
+stability bench and, at two of them, of the start-up bench, in one run each
+outside CI.

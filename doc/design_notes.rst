@@ -199,6 +199,17 @@ which they were met.
    simulation. The residue, supply and offset benches run at reltol 1e-4, and
    the residue error fell from 0.120 to 0.040 % FS at typical (signoff sim of
    the residue bench, schematic).
+   At reltol 1e-4 most of what remains is in the input that the fit reads,
+   not in the residue. With the output short of 5.5 the row read 0.060 %
+   FS at typical and 0.059 at fast, against 0.018 and 0.047 before
+   (schematic, one run each); the input read at 45 ns strays from the
+   applied level by up to 0.47 and 0.53 mV, while a fit against the
+   applied levels gives 0.0014 to 0.0022 % FS for the four runs. At
+   reltol 1e-5 the read strays by 5 uV or less, and the design before the
+   short and the one with the first-stage short alone both give 0.002 %
+   FS at typical (residue deck run directly in ngspice, one run each, 3.6
+   against 1.8 minutes). The bench keeps reltol 1e-4 and its measured
+   input, so the row's margin is set by the simulator's step path.
 
 4.5 Loop-gain operating point with the outputs near a rail
    With cmc held at its transient value, the operating point put the output
@@ -312,7 +323,7 @@ which they were met.
    0.6 and then 1.2 pF (24 um square): 32.7, 42.6 and 54.9 degrees at
    typical, and 53 to 60 degrees at every corner with the last.
 
-4.18 Output common mode 10 mV from VCM at slow (open)
+4.18 Output common mode 10 mV from VCM at slow
    The stage-1 output common mode at the end of amplify lies 10.15 mV from
    VCM at slow near -FS, and stage 2's at the end of its sampling phase
    10.88 mV at fast, against 10 mV (verification run of .ci/run on commit
@@ -357,10 +368,23 @@ which they were met.
       and 0.0996 % FS at slow, every row met at slow and fast with no
       margin, and the probe was not run.
 
-   None is taken. The third comes closest, but its margins are too thin
-   for a change that the drawn core must follow, and the fast corner's
-   switch-charge part stays near -6 mV. The next step is a reference whose
-   vbref drain follows vcmp.
+   None was taken then. The third came closest, but its margins were too
+   thin for a change that the drawn core must follow, and the fast
+   corner's switch-charge part stayed near -6 mV.
+
+   The third attempt (without the longer xscp and xscn) is now taken,
+   together with the output short and the layout repairs of 5.5. Row
+   cm_stage1 reads 4.10 mV at slow, 1.32 at typical, 2.74 at slow_hot and
+   5.32 at fast, and tail_headroom 238.8 mV at slow (signoff sim of the
+   residue bench, schematic, one run a corner). Stage 2's common mode at
+   the end of its sampling phase reads 8.86 mV at fast (row cm_pipeline,
+   chain bench): a static part of about -5 mV, which the amplify phase
+   shows too, and about -3 mV more in the sampling phase. It moved by 2 mV
+   with the timing of the output short's opening (10.75 and 10.9 mV with
+   OSH on TOP, or on a clkgen output of its own, 5.5), so its margin is
+   thin; a reference whose vbref drain follows vcmp would remove the
+   static part. The test-mode common mode (row cm_test) reads 9.15 mV or
+   less over the twelve probe runs, at fast, x = -0.6.
 
 4.19 Equal times in a wrdata table
    Near an edge ngspice takes steps shorter than the nine digits that wrdata
@@ -437,8 +461,18 @@ which they were met.
    the switches close CFO reads 190 to 410 ohm at every corner run. The
    bootstrapped pair sees up to 2.25 V at ss, 1.98 V, -40 C, against 2.20 V
    at fast.
+   After the common-mode changes of 5.5 the stability bench ran again at
+   the eleven corners (signoff sim, schematic, one run each): pm_cmfb keeps
+   47.9 degrees or more, the least at ss, 1.62 V, -40 C with low resistors
+   and capacitors and 48.2 at the same corner hot, where it had 41.5; the
+   MDAC, integrator and stage-2 loops keep 70.6, 81.7 and 76.4 degrees or
+   more, all least at that hot corner. The start-up bench counts 3 cycles
+   at ss, 1.62 V, 85 C with low resistors and capacitors and 2 at ff,
+   1.62 V, 85 C, 12 toggles of BIT at each, and the stage-2 Cf plate stays
+   at 0.137 and 0.133 V or more (0.179 V at the first corner before these
+   changes). No crossed corner misses a row now.
 
-4.25 Supply row missed at slow in one mismatch sample (open)
+4.25 Supply row missed at slow in one mismatch sample
    The supply bench read 0.599 mV at slow in sample 4 against 0.5 mV, with
    every edge position at 0.53 to 0.60 mV (verification run of .ci/run on
    commit 8114b18). Cycle by cycle, that sample's residue sits 0.55 mV
@@ -449,6 +483,11 @@ which they were met.
    samples at slow between 0.159 and 0.438 mV (signoff sim of the supply
    bench at slow, ten samples), but that pair is not taken, so the row and
    its guard row supply_met stay.
+   With the common-mode changes of 5.5 the worst of the ten samples reads
+   0.461 mV at slow (sample 3), 0.334 at typical, 0.236 at slow_hot and
+   0.308 at fast (signoff sim of the supply bench, ten samples a corner),
+   so the row is met at every corner and supply_met is gone. Which of the
+   changes moved the slow figure was not traced.
 
 5. Drawn core
 =============
@@ -601,6 +640,72 @@ which they were met.
    d495524 read the same values as these runs for all 118 figures that
    both produced, and over all twelve probe runs the Cf plate stayed at
    0.114 V or more (fast, x = +0.6) and the probe read within 0.078 % FS.
+
+5.5 Output common mode of the drawn core (cm_drawn)
+   The extracted core's output common mode lay 74.8 mV from VCM at slow
+   and 18.6 at typical (row cm_drawn), against 13.2 mV or less on the
+   schematic. Runs of the residue bench in the drawn core's configuration
+   (signoff sim, one run each, with the third attempt of 4.18 in place
+   unless said) split it into three causes, each mended at its source.
+
+   1. Static error from the reference's finger widths. With every wiring
+      capacitor removed from the extracted netlist, the common mode still
+      read +20 to +26 mV at every level at slow (the netlist run directly
+      in ngspice), so the wiring was not the cause. The CMFB reference is
+      a half first stage whose devices must carry the core's current
+      densities, but the layout script drew its tail and input fingers at
+      nf = 4 (3 um fingers) against the core's nf = 2 (6 um), and its NMOS
+      cascode at 2.5 um fingers against 5 um. The kit's models give narrow
+      fingers another current, so vbref moved. With the core's finger
+      widths the levels read -4 to +6 mV at slow, from +21 to +31.
+   2. Outputs at the rails in the sampling phase. Without a reset the idle
+      outputs ran to the rails, and after a full-scale step the common mode
+      at the end of sampling read -91 mV at slow. The plan's OSH is now
+      drawn as two LVT devices, one between the first-stage outputs (w = 1
+      um), so the second stage has no differential drive, and one between
+      OUTP and OUTN (w = 2 um). The output short alone had failed before
+      (4.15) because the first stage drove the full second-stage current
+      through it; with the first stage shorted the second stage keeps only
+      its output conductance. Shorting the first stage alone left the
+      outputs decaying with a time constant of about 25 ns. Both close
+      with TOP in pipeline mode. At slow both devices conduct weakly near
+      VCM, and the outputs still end the sampling phase about 0.13 V
+      apart after a full-scale step (schematic).
+   3. One output weighed more in cmc. OUTN's track ran 37 um beside cmc
+      with one free track between them, while OUTP's lay three tracks
+      away behind the CMFB plates: 3.42 against 2.03 fF to cmc. With the
+      outputs shorted in sampling, that difference carries the last
+      residue into the common mode, and the common mode at the end of
+      sampling fell by 0.75 mV for each 0.1 V of the previous residue at
+      typical (-10 mV at the top level). The layout script now keeps three
+      free tracks between cmc and either output: 2.66 against 2.04 fF, and
+      half the drift.
+
+   With all three, cm_drawn reads 7.68 mV at typical, 14.05 at slow, 7.06
+   at slow_hot and 5.69 at fast, and the residue row on the extracted core
+   0.025, 0.022, 0.014 and 0.061 % FS. The slow figure comes from the
+   amplify phase after the step from the top level to -FS, the hardest
+   transition of the bench: the extracted stage settles later than the
+   schematic, overshoots to -1.01 V for -0.8, and its common mode, kicked
+   by 197 mV while the outputs slew, is still 14 mV from VCM at the end of
+   the phase, where the schematic ends 2.8 mV from it. The row stays on
+   the pending list (two attempts: the quiet nets of 5.2, and this one).
+
+   The output short in test mode was tried first, as the plan's switch
+   table has it, and broke the plan's assumption that the floating Cf
+   plates do not follow the output reset: through the open CFO they fell
+   with the outputs, and the stage-2 plate went down to 0.068 V at fast in
+   the start-up bench (cf_plate_startup, at least 0.1 V; 0.108 with stage
+   2's short removed) and to 0.185 V at slow, x = +0.6, in the probe
+   (0.226 V without the short). The short must therefore stay open in test
+   mode. Two new clkgen outputs, NOR gates of the early phases with the
+   mode, loaded the early-phase nets that also time TOP and TRK: the
+   start-up bench at fast then counted 19 cycles, from one stage-1
+   decision taken wrongly 50 mV from its threshold, and the plate fell to
+   0.098 V. OSH now closes on the stage's comparator track line, TRK1 or
+   TRK2, which is the early phase in pipeline mode and stays low in test
+   mode, so clkgen is unchanged: 2 cycles and 0.107 V at fast (signoff sim
+   of the start-up bench, one run each).
 
 6. Model and decimator
 ======================

@@ -182,9 +182,12 @@ the project's own configuration.
      - The output short, a minimum LVT device, left -0.82 V between the
        outputs through sampling; a 4 um one still left 0.23 V.
      - moderate
-     - Removed, with its port; the CMFB no longer refreshes in the sampling
-       phase, so the idle outputs may sit at the rails.
-     - project row cm_stage1 (common mode at the end of sampling).
+     - The CMFB refreshes in the amplify phase. OSH shorts the first-stage
+       outputs as well as OUTP and OUTN, on the comparators' track line:
+       with TOP in pipeline mode, never in test mode (design notes 4.15,
+       5.5).
+     - project rows cm_stage1 and cm_drawn (common mode at the end of
+       sampling); cf_plate_startup and cf_plate_low for test mode.
    * - F3
      - VCMI moved the wrong way over the corners (0.60 V at slow) and left
        the tail 0.17 V against a saturation voltage of 0.11 V.
@@ -306,3 +309,10 @@ the project's own configuration.
      - serious
      - LVT select switches (2.9 kohm at slow).
      - project row chain_drawn (drawn core's configuration).
+   * - F19
+     - Extracted core, slow: common mode 74.8 mV from VCM. The CMFB
+       reference's fingers were half the core's width, the outputs sat at
+       the rails while sampling, and OUTN ran beside cmc.
+     - serious
+     - Core finger widths, the OSH of F2, three free tracks beside cmc.
+     - project row cm_drawn (drawn core's configuration).

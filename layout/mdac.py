@@ -56,7 +56,7 @@ TOP_GAP      = 1.2     # OTA top to the VSS strap
 STRAP_PITCH  = 1.6
 
 # OTA ports taken out to the cell's side edges on met2
-WEST_PORTS   = ["IBIAS", "CSEL0", "CSEL1"]
+WEST_PORTS   = ["IBIAS", "CSEL0", "CSEL1", "OSH"]
 EAST_PORTS   = ["VCM", "CMS", "CMA"]
 
 

@@ -24,19 +24,19 @@ MOSFETS = [
     ("xmpcp",  "pfet_01v8",      1,     2,    1,  "vcp",      "vcp",   "VDDA",     "VDDA"),
     ("xmpcn",  "pfet_01v8",      16,    1,    4,  "vcn",      "vbp",   "VDDA",     "VDDA"),
     ("xmncn",  "nfet_01v8",      1,     2,    1,  "vcn",      "vcn",   "VSS",      "VSS"),
-    ("xmri1",  "pfet_01v8",      12,    1,    4,  "ri",       "vbp",   "VDDA",     "VDDA"),
-    ("xmri2",  "pfet_01v8",      12,    1,    4,  "ri",       "vbp",   "VDDA",     "VDDA"),
-    ("xmrin1", "pfet_01v8_lvt",  12,    2,    4,  "rs",       "VCMI",  "ri",       "ri"),
-    ("xmrin2", "pfet_01v8_lvt",  12,    2,    4,  "rs",       "VCMI",  "ri",       "ri"),
+    ("xmri1",  "pfet_01v8",      12,    1,    2,  "ri",       "vbp",   "VDDA",     "VDDA"),
+    ("xmri2",  "pfet_01v8",      12,    1,    2,  "ri",       "vbp",   "VDDA",     "VDDA"),
+    ("xmrin1", "pfet_01v8_lvt",  12,    2,    2,  "rs",       "VCMI",  "ri",       "ri"),
+    ("xmrin2", "pfet_01v8_lvt",  12,    2,    2,  "rs",       "VCMI",  "ri",       "ri"),
     ("xmrs1",  "nfet_01v8",      5,     1,    2,  "rs",       "IBIAS", "VSS",      "VSS"),
     ("xmrs2",  "nfet_01v8",      5,     1,    2,  "rs",       "IBIAS", "VSS",      "VSS"),
     ("xmrs3",  "nfet_01v8",      5,     1,    2,  "rs",       "IBIAS", "VSS",      "VSS"),
-    ("xmrc",   "nfet_01v8",      10,    0.5,  4,  "q",        "vcn",   "rs",       "VSS"),
+    ("xmrc",   "nfet_01v8",      10,    0.5,  2,  "q",        "vcn",   "rs",       "VSS"),
     ("xmrk",   "pfet_01v8",      8,     0.5,  2,  "q",        "vcp",   "rt",       "VDDA"),
     ("xmrd1",  "pfet_01v8",      4,     0.5,  2,  "rt",       "q",     "VDDA",     "VDDA"),
     ("xmrd2",  "pfet_01v8",      4,     0.5,  2,  "rt",       "q",     "VDDA",     "VDDA"),
-    ("xmrm",   "pfet_01v8",      4,     0.5,  2,  "vbref",    "q",     "VDDA",     "VDDA"),
-    ("xmnrf",  "nfet_01v8",      5,     1,    2,  "vbref",    "vbref", "VSS",      "VSS"),
+    ("xmrm",   "pfet_01v8",      8,     1,    4,  "vbref",    "q",     "VDDA",     "VDDA"),
+    ("xmnrf",  "nfet_01v8",      10,    2,    4,  "vbref",    "vbref", "VSS",      "VSS"),
     ("xmnbl",  "nfet_01v8",      4,     1,    2,  "vbl",      "IBIAS", "VSS",      "VSS"),
     ("xmpbl",  "pfet_01v8",      10,    0.5,  4,  "vbl",      "vbl",   "VDDA",     "VDDA"),
     ("xmpvx",  "pfet_01v8",      16,    1,    4,  "vx",       "vbp",   "VDDA",     "VDDA"),
@@ -79,18 +79,20 @@ MOSFETS = [
     ("xmkp",   "pfet_01v8",      16,    0.5,  4,  "o1p",      "vcp",   "tp",       "VDDA"),
     ("xmqn1",  "pfet_01v8",      4,     0.5,  2,  "tn",       "vcmp",  "VDDA",     "VDDA"),
     ("xmqn2",  "pfet_01v8",      4,     0.5,  2,  "tn",       "vcmp",  "VDDA",     "VDDA"),
-    ("xmqn3",  "pfet_01v8",      4,     0.5,  2,  "tn",       "vcmp",  "VDDA",     "VDDA"),
-    ("xmqn4",  "pfet_01v8",      4,     0.5,  2,  "tn",       "vcmp",  "VDDA",     "VDDA"),
+    ("xmqn3",  "pfet_01v8",      4,     0.5,  2,  "tn",       "q",     "VDDA",     "VDDA"),
+    ("xmqn4",  "pfet_01v8",      4,     0.5,  2,  "tn",       "q",     "VDDA",     "VDDA"),
     ("xmqp1",  "pfet_01v8",      4,     0.5,  2,  "tp",       "vcmp",  "VDDA",     "VDDA"),
     ("xmqp2",  "pfet_01v8",      4,     0.5,  2,  "tp",       "vcmp",  "VDDA",     "VDDA"),
-    ("xmqp3",  "pfet_01v8",      4,     0.5,  2,  "tp",       "vcmp",  "VDDA",     "VDDA"),
-    ("xmqp4",  "pfet_01v8",      4,     0.5,  2,  "tp",       "vcmp",  "VDDA",     "VDDA"),
-    ("xmcm1",  "nfet_01v8",      5,     1,    2,  "vcmp",     "cmc",   "VSS",      "VSS"),
-    ("xmcm2",  "nfet_01v8",      5,     1,    2,  "vcmp",     "cmc",   "VSS",      "VSS"),
-    ("xmcd1",  "pfet_01v8",      4,     0.5,  2,  "vcmp",     "vcmp",  "VDDA",     "VDDA"),
-    ("xmcd2",  "pfet_01v8",      4,     0.5,  2,  "vcmp",     "vcmp",  "VDDA",     "VDDA"),
+    ("xmqp3",  "pfet_01v8",      4,     0.5,  2,  "tp",       "q",     "VDDA",     "VDDA"),
+    ("xmqp4",  "pfet_01v8",      4,     0.5,  2,  "tp",       "q",     "VDDA",     "VDDA"),
+    ("xmcm1",  "nfet_01v8",      10,    2,    4,  "vcmp",     "cmc",   "VSS",      "VSS"),
+    ("xmcm2",  "nfet_01v8",      10,    2,    4,  "vcmp",     "cmc",   "VSS",      "VSS"),
+    ("xmcd1",  "pfet_01v8",      8,     1,    4,  "vcmp",     "vcmp",  "VDDA",     "VDDA"),
+    ("xmcd2",  "pfet_01v8",      8,     1,    4,  "vcmp",     "vcmp",  "VDDA",     "VDDA"),
     ("xmdp",   "nfet_01v8",      30,    0.25, 6,  "OUTP",     "o1n",   "VSS",      "VSS"),
     ("xmdn",   "nfet_01v8",      30,    0.25, 6,  "OUTN",     "o1p",   "VSS",      "VSS"),
+    ("xosh",   "nfet_01v8_lvt",  1,     0.15, 1,  "o1n",      "OSH",   "o1p",      "VSS"),
+    ("xosho",  "nfet_01v8_lvt",  2,     0.15, 1,  "OUTP",     "OSH",   "OUTN",     "VSS"),
     ("xmlp",   "pfet_01v8",      160,   0.5,  32, "OUTP",     "vbl",   "VDDA",     "VDDA"),
     ("xmln",   "pfet_01v8",      160,   0.5,  32, "OUTN",     "vbl",   "VDDA",     "VDDA"),
     ("xs0p",   "nfet_01v8_lvt",  4,     0.15, 2,  "zp",       "CSEL0", "s0p",      "VSS"),
@@ -143,7 +145,7 @@ MIMS = [
     ("xcsn",   5,    5,    "OUTN",    "cmc"),
     ("xcrp",   7.2,  7.2,  "cmfb_tp", "cmfb_bp"),
     ("xcrn",   7.2,  7.2,  "cmfb_tn", "cmfb_bn"),
-    ("xccm",   24,   24,   "cmc",     "VSS"),
+    ("xccm",   17,   17,   "cmc",     "VSS"),
 ]
 
 # ----------------------------------------------------------------------------
@@ -163,7 +165,7 @@ BANDS = [
                                  "xmt5", "xmt6", "xmt7", "xmt8", ("dummy", "xmt8")])]),
     ("sink",   False, [("VSS",  [("dummy", "xmsn1"), "xmsn1", "xmsp1", "xmsp2", "xmsn2", "xmsn3", "xmsp3",
                                  "xmsp4", "xmsn4", "xmsn5", "xmsp5", "xmsp6", "xmsn6", ("dummy", "xmsn6")])]),
-    ("ncasc",  False, [("VSS",  ["xs1p", "xs0p", "xrzp", "xmdp", "xmcn", "xmcp", "xmdn", "xrzn", "xs0n", "xs1n"])]),
+    ("ncasc",  False, [("VSS",  ["xs1p", "xs0p", "xrzp", "xmdp", "xmcn", "xosh", "xosho", "xmcp", "xmdn", "xrzn", "xs0n", "xs1n"])]),
     ("pcasc",  True,  [("VDDA", ["xmlp", "xmkn", "xmkp", "xmln"])]),
     ("top",    True,  [("VDDA", [("dummy", "xmqn1"), "xmqn1", "xmqp1", "xmqp2", "xmqn2", "xmcd1",
                                  ("feed", "vcmp"), "xmcd2", "xmqn3", "xmqp3", "xmqp4", "xmqn4",
@@ -194,7 +196,7 @@ RIGHT = {"q", "ri", "rs", "rt", "vbref", "vcp"}
 
 # ports on a side edge, on their met2 track
 SIDE_PORTS = {"OUTP": "left", "OUTN": "right", "IBIAS": "left", "VCMI": "left",
-              "CSEL0": "left", "CSEL1": "left", "VCM": "right", "CMS": "right", "CMA": "right"}
+              "CSEL0": "left", "CSEL1": "left", "OSH": "left", "VCM": "right", "CMS": "right", "CMA": "right"}
 # inputs at the ends of their tracks, on the bottom edge
 BOTTOM_PORTS = {"INP": "left", "INN": "right"}
 
@@ -208,6 +210,10 @@ POWER = ["VSS", "VDDA"]
 # the switches' own channel charge and not the wiring's.
 QUIET  = {"INP", "INN", "zp", "zn", "cmc", "cmfb_bp", "cmfb_bn"}
 CLOCKS = {"CMS", "CMA", "cmsb", "cmab"}
+
+# cmc sums the outputs through 53 fF sense capacitors, so a track of one
+# output beside it weighs that output more: three free tracks between them.
+SENSED = {"OUTP", "OUTN"}
 
 # ----------------------------------------------------------------------------
 # Pitches and margins (um)
@@ -451,7 +457,7 @@ def spread(nets):
         if placed and net and placed[-1]:
             pair = {net, placed[-1]}
             if pair & QUIET:
-                placed += [None] * (2 if pair & CLOCKS else 1)
+                placed += [None] * (2 if pair & CLOCKS else 3 if pair & SENSED else 1)
         placed.append(net)
     return placed
 

@@ -181,9 +181,9 @@ def integrator_pair(y_cycles, x_levels, vdda_source, stop_ns):
         pwl_control("dp2", spans([k + 1 for k in up], P1)),
         pwl_control("dn2", spans([k + 1 for k in down], P1)),
         """
-*                                                                CMS CMA TOP CFT  CFI CFO  INA INB INC IND DPA  DPB DPC DPD DNA  DNB DNC DND
-xs1 vdda vddd 0 vinp vinn r1p r1n refp refn vcm ibias1 csel1 csel0 p1  p2  p1e cft1 lo  cfo1 p1  lo  lo  lo  dpa1 lo  lo  lo  dna1 lo  lo  lo mdac
-xs2 vdda vddd 0 r1p r1n r2p r2n refp refn vcm ibias2 csel1 csel0 p2  p1  p2e cft2 lo  cfo2 p2  p2  p2  p2  dp2  dp2 p1  lo  dn2  dn2 lo  p1 mdac
+*                                                                CMS CMA TOP OSH CFT  CFI CFO  INA INB INC IND DPA  DPB DPC DPD DNA  DNB DNC DND
+xs1 vdda vddd 0 vinp vinn r1p r1n refp refn vcm ibias1 csel1 csel0 p1  p2  p1e lo  cft1 lo  cfo1 p1  lo  lo  lo  dpa1 lo  lo  lo  dna1 lo  lo  lo mdac
+xs2 vdda vddd 0 r1p r1n r2p r2n refp refn vcm ibias2 csel1 csel0 p2  p1  p2e lo  cft2 lo  cfo2 p2  p2  p2  p2  dp2  dp2 p1  lo  dn2  dn2 lo  p1 mdac
 
 * inter-stage wiring (50 fF) and the stage-2 comparators' input (0.1 pF)
 cwr1p r1p 0 150f
@@ -435,7 +435,7 @@ vcm vcms 0 {{vdd/2}}
 rvcm vcms vcm 100
 iib vdda ibias 10u
 vlo lo 0 0
-xcore vdda 0 inp inn outp outn vcmi ibias lo lo cmc vbref ota_core
+xcore vdda 0 inp inn outp outn vcmi ibias lo lo lo cmc vbref ota_core
 bcm cmc 0 v = v(vbref) + (v(outp) + v(outn))/2 - v(vcm)
 vtarget target 0 dc 0 ac 1
 bdiff vd 0 v = v(target) - (v(outp) - v(outn))

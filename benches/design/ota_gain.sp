@@ -24,7 +24,7 @@ iib     vdda    ibias   10u
 * The SC CMFB holds no DC, so an ideal servo stands in for it at cmc. Its
 * steady state matches the SC network's, where cmc - vbref equals the output
 * common-mode error.
-xcore   vdda 0 inp inn outp outn vcmi ibias 0 0 cmc vbref ota_core
+xcore   vdda 0 inp inn outp outn vcmi ibias 0 0 0 cmc vbref ota_core
 bcm     cmc     0       v = v(vbref) + (v(outp) + v(outn))/2 - v(vcm)
 
 * differential servo, unity loop around the OTA

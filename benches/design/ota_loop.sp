@@ -29,7 +29,7 @@ vsel0   csel0   0       {sel0*vdd}
 * The gates take their DC from an ideal servo through the inductors and the
 * test signal through the large capacitors. The servo holds the outputs at
 * zero difference, as the reset does in the circuit.
-xota    vdda 0 gp gn outp outn vcmi ibias csel1 csel0 cmc vbref ota_core
+xota    vdda 0 gp gn outp outn vcmi ibias csel1 csel0 0 cmc vbref ota_core
 bcm     cmc     0       v = v(vbref) + (v(outp) + v(outn))/2 - v(vcm)
 bbiasp  biasp   0       v = v(vcmi) - (v(outp) - v(outn))/2
 bbiasn  biasn   0       v = v(vcmi) + (v(outp) - v(outn))/2
@@ -57,7 +57,7 @@ clp     outp    0       {cload}
 cln     outn    0       {cload}
 
 * The return nodes see the gates of an identical core, loaded the same way.
-xdummy  vdda 0 sump sumn doutp doutn dvcmi ibias csel1 csel0 dcmc dvbref ota_core
+xdummy  vdda 0 sump sumn doutp doutn dvcmi ibias csel1 csel0 0 dcmc dvbref ota_core
 bdcm    dcmc    0       v = v(dvbref) + (v(doutp) + v(doutn))/2 - v(vcm)
 cdlp    doutp   0       {cload}
 cdln    doutn   0       {cload}

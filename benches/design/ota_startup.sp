@@ -33,7 +33,7 @@ rcma    cmax    cma     100
 * OTA in the MDAC loop at zero input
 * ----------------------------------------------------------------------------
 
-xota    vdda 0 sump sumn outp outn vcm vcmi ibias csel1 csel0 cms cma ota
+xota    vdda 0 sump sumn outp outn vcm vcmi ibias csel1 csel0 cms cma cms ota
 
 cfp     outp    sumn    0.6p
 cfn     outn    sump    0.6p

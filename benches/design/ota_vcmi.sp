@@ -30,7 +30,7 @@ rcma    cmax    cma     100
 
 * Summing nodes are driven 50 mV above and 20 mV below VCMI in amplify, then
 * reset to VCMI when CMS rises, which moves 45 fC of common-mode charge.
-xota    vdda 0 inp inn outp outn vcm vcmi ibias csel1 csel0 cms cma ota
+xota    vdda 0 inp inn outp outn vcm vcmi ibias csel1 csel0 cms cma cms ota
 clp     outp    0       1.76p
 cln     outn    0       1.76p
 bpre    prep    0       v = v(vcmi) + 0.05

@@ -95,16 +95,15 @@ reasons. The datasheet (`doc/datasheet.rst`) gives each row at each corner.
 | chain_drawn (core) | <= 0.1 % FS | 0.09552 % FS | slow_hot | met | extracted |
 | residue_typ (core) | <= 0.1 % FS | 0.02228 % FS | typical | met | extracted |
 
-The model misses its SNDR row at slow by 8 dB, from the stage-1 OTA's noise
-(design notes, section 6.1). Of three design attempts on the schematic, the
-third (degenerated fold sinks and a shorter input pair) read 72.2 dB on the
-model (signoff sim of the model bench at slow), but it is not taken until
-the drawn core follows it and the probe's Cf plate bound is checked at
-every corner. The common-mode rows miss by up to 3.2 mV in the
-verification run (schematic); three attempts on the common-mode mirror and
-loop gain are recorded in section 4.18 of the design notes, and none is
-taken yet. Row cm_stage1 misses at -FS at slow, where the common mode has
-settled by the end of the phase (design notes, section 5.4).
+The model misses its SNDR row at slow by 7.1 dB, from the stage-1 OTA's
+noise (design notes, section 6.1). Of three design attempts on the
+schematic, the third (degenerated fold sinks and a shorter input pair) read
+72.2 dB on the model (signoff sim of the model bench at slow), but it is not
+taken until the drawn core follows it and the probe's Cf plate bound is
+checked at every corner. The extracted core's output common mode misses by
+4.05 mV at slow, at the end of the amplify phase after the step from the
+top level to -FS (design notes, section 5.5), and the test-mode offset
+misses in 12 of 16 mismatch samples (section 1.9).
 
 ## 3. Drawn stage-1 core
 
@@ -122,9 +121,9 @@ and clkgen decide the DAC (row chain_drawn, at slow and slow_hot).
 
 | Figure | Value |
 |---|---|
-| size | 232.05 x 362.45 um |
-| area | 84,107 um2 |
-| wiring capacitance | 2,741 fF |
+| size | 232.05 x 369.25 um |
+| area | 85,684 um2 |
+| wiring capacitance | 2,888 fF |
 
 ![Stage-1 core layout](doc/mdac_layout.png)
 
