@@ -133,7 +133,7 @@ before the CMFB settles, which forward-biases the junction of the open
 CFT switch, although the reading stays within 0.03 % FS (signoff sim of
 the probe with TEST_EN high from power-up and RST_N at 150 ns, schematic,
 one run a corner and input). Under the power-up order the plate stays at
-0.108 V or more at every corner (start-up bench, verification run of ``.ci/run`` on commit d495524,
+0.107 V or more at every corner (start-up bench, verification run of ``.ci/run`` on commit 20a2c76,
 schematic).
 
 4. Operation
@@ -194,7 +194,7 @@ in progress and holds TEST_OUT low.
 The probe's reading is x = W/2048 - 1 in units of Vref. The decimator has
 36 flip-flops, all on the falling edge with an asynchronous reset, and
 takes 2,464 um2 in 295 of the kit's high-density standard cells, taps included
-(decimator_flow bench, verification run of ``.ci/run`` on commit d495524).
+(decimator_flow bench, verification run of ``.ci/run`` on commit 20a2c76).
 
 5. Characteristics
 ==================
@@ -204,7 +204,7 @@ takes 2,464 um2 in 295 of the kit's high-density standard cells, taps included
 
 The table below gives every row of the specification's limits and the
 project's own rows, worst over the inputs and mismatch samples of each
-corner, from the verification run of ``.ci/run`` on commit d495524. The
+corner, from the verification run of ``.ci/run`` on commit 20a2c76. The
 run that gave each figure is named beside it (x is the probe input, a
 sample a fixed-seed mismatch draw). Figures of the model come from the
 numpy and scipy model fed by block runs of the schematic at the same
@@ -217,11 +217,11 @@ pending list of the sign-off with their reasons.
 5.2 Probe transfer
 ------------------
 
-The probe reads the input within 0.078 % FS at every corner, at 0
+The probe reads the input within 0.03 % FS at every corner, at 0
 and +-60 % FS, from one 128-bit frame after 12 settling bits (schematic,
-verification run of ``.ci/run`` on commit d495524; the worst is slow,
+verification run of ``.ci/run`` on commit 20a2c76; the worst is typical,
 +60 % FS). The model's long-average DC transfer at the same corner and
-input agrees with the transistor frame within 0.085 % FS.
+input agrees with the transistor frame within 0.045 % FS.
 
 .. image:: probe_transfer.png
 
@@ -230,7 +230,10 @@ input agrees with the transistor frame within 0.085 % FS.
 
 The stage-1 residue at the end of amplify over 33 DC levels, and its error
 after the offset is removed, for the schematic and for the extracted core,
-are plotted below (verification run of ``.ci/run`` on commit d495524).
+are plotted below (verification run of ``.ci/run`` on commit 20a2c76).
+Most of the scatter from level to level comes from the input that the
+bench reads at reltol 1e-4, not from the stage (design notes, section
+4.4).
 
 .. image:: residue_transfer.png
 
@@ -238,7 +241,7 @@ are plotted below (verification run of ``.ci/run`` on commit d495524).
 --------------
 
 The stage-1 loop gains at typical in the MDAC and in the integrator
-configuration are plotted below (schematic, verification run of ``.ci/run`` on commit d495524).
+configuration are plotted below (schematic, verification run of ``.ci/run`` on commit 20a2c76).
 
 .. image:: loop_gain.png
 
@@ -248,7 +251,7 @@ configuration are plotted below (schematic, verification run of ``.ci/run`` on c
 The model's output spectrum at slow, with a 4.6 kHz tone at 60 % FS over
 2^18 cycles under a Hann window, is plotted below. It gives an SNDR of
 62.9 dB at OSR 128 against 70 dB, with 240 uV of in-band noise (verification
-run of ``.ci/run`` on commit d495524), mostly the stage-1 OTA's thermal and
+run of ``.ci/run`` on commit 20a2c76), mostly the stage-1 OTA's thermal and
 flicker noise multiplied by the summing node's island capacitance. This row
 is open.
 
@@ -259,8 +262,8 @@ is open.
 
 The input-referred offset of the stage-1 integrator in test mode over the
 16 fixed-seed mismatch samples at typical is plotted below (schematic,
-verification run of ``.ci/run`` on commit d495524). It is the probe's offset, which calibration-free gain
-does not remove. 14 of 16 samples exceed 0.5 % FS, so this
+verification run of ``.ci/run`` on commit 20a2c76). It is the probe's offset, which calibration-free gain
+does not remove. 12 of 16 samples exceed 0.5 % FS, so this
 row is open.
 
 .. image:: offset_test.png
@@ -284,7 +287,7 @@ The rows below are not met today. Each stands in the sign-off's pending
 list with its best figure and reason, and the design notes give the causes.
 
 The table below lists them with their figures in the verification run of
-``.ci/run`` on commit COMMIT (schematic unless named).
+``.ci/run`` on commit 20a2c76 (schematic unless named).
 
 .. list-table::
    :header-rows: 1

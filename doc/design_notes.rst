@@ -384,7 +384,8 @@ which they were met.
    OSH on TOP, or on a clkgen output of its own, 5.5), so its margin is
    thin; a reference whose vbref drain follows vcmp would remove the
    static part. The test-mode common mode (row cm_test) reads 9.15 mV or
-   less over the twelve probe runs, at fast, x = -0.6.
+   less over the twelve probe runs, at fast, x = -0.6. The verification
+   run of .ci/run on commit 20a2c76 read the same values for all of these.
 
 4.19 Equal times in a wrdata table
    Near an edge ngspice takes steps shorter than the nine digits that wrdata
@@ -486,7 +487,8 @@ which they were met.
    With the common-mode changes of 5.5 the worst of the ten samples reads
    0.461 mV at slow (sample 3), 0.334 at typical, 0.236 at slow_hot and
    0.308 at fast (signoff sim of the supply bench, ten samples a corner),
-   so the row is met at every corner and supply_met is gone. Which of the
+   so the row is met at every corner and supply_met is gone (the same in
+   the verification run of .ci/run on commit 20a2c76). Which of the
    changes moved the slow figure was not traced.
 
 5. Drawn core
@@ -668,7 +670,7 @@ which they were met.
       through it; with the first stage shorted the second stage keeps only
       its output conductance. Shorting the first stage alone left the
       outputs decaying with a time constant of about 25 ns. Both close
-      with TOP in pipeline mode. At slow both devices conduct weakly near
+      in the early phase in pipeline mode (below). At slow both devices conduct weakly near
       VCM, and the outputs still end the sampling phase about 0.13 V
       apart after a full-scale step (schematic).
    3. One output weighed more in cmc. OUTN's track ran 37 um beside cmc
@@ -683,7 +685,8 @@ which they were met.
 
    With all three, cm_drawn reads 7.68 mV at typical, 14.05 at slow, 7.06
    at slow_hot and 5.69 at fast, and the residue row on the extracted core
-   0.025, 0.022, 0.014 and 0.061 % FS. The slow figure comes from the
+   0.025, 0.022, 0.014 and 0.061 % FS, in these runs and in the
+   verification run of .ci/run on commit 20a2c76. The slow figure comes from the
    amplify phase after the step from the top level to -FS, the hardest
    transition of the bench: the extracted stage settles later than the
    schematic, overshoots to -1.01 V for -0.8, and its common mode, kicked
@@ -702,7 +705,7 @@ which they were met.
    mode, loaded the early-phase nets that also time TOP and TRK: the
    start-up bench at fast then counted 19 cycles, from one stage-1
    decision taken wrongly 50 mV from its threshold, and the plate fell to
-   0.098 V. OSH now closes on the stage's comparator track line, TRK1 or
+   0.098 V there and to 0.076 V in the probe at typical, x = +0.6. OSH now closes on the stage's comparator track line, TRK1 or
    TRK2, which is the early phase in pipeline mode and stays low in test
    mode, so clkgen is unchanged: 2 cycles and 0.107 V at fast (signoff sim
    of the start-up bench, one run each).
