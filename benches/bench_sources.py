@@ -117,7 +117,7 @@ def controls_deck():
     notes = ["* Stage 1 runs in pipeline mode at d = 0 up to cycle 8, which is the",
              "* clear cycle of test mode, then integrates for eight cycles with y = +1",
              "* in odd and -1 in even cycles. CFT opens 0.5 ns before CFO and the DAC.",
-             "* The output short closes with TOP in pipeline mode only, as clkgen has it."]
+             "* The output short closes with TOP in pipeline mode only, as in the front end."]
     names = ["cft1", "osh1", "cfi1", "cfo1", "inb1", "dpa1", "dpb1", "dna1", "dnc1"]
     return header("offset_controls.sp", "stage-1 controls of the offset bench", notes) + "".join(
         control_source(name) for name in names)

@@ -14,7 +14,9 @@ import devices as dv
 # Devices, in the netlist's order
 # ----------------------------------------------------------------------------
 
-# CMFB nets local to ota_cmfb carry a cmfb_ prefix here.
+# CMFB nets local to ota_cmfb carry a cmfb_ prefix here. The CMFB reference's
+# tail, input and cascode devices have the core's finger widths, so that
+# they carry its current densities (design notes, section 5.5).
 # name      model            w      l     nf  drain       gate     source      body
 MOSFETS = [
     ("xmref",  "nfet_01v8",      4,     1,    2,  "IBIAS",    "IBIAS", "VSS",      "VSS"),
