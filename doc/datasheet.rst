@@ -276,7 +276,8 @@ bottom, the capacitor array above it with the sampling and feedback units
 of both sides in one common-centroid array inside a ring of dummies, and
 the OTA on top, all mirrored about one vertical axis. It is
 232.05 x 369.25 um (85,684 um2) with 2,888 fF of extracted wiring
-capacitance, and passes the kit's KLayout DRC deck, Magic's DRC and LVS.
+capacitance (extraction of the verification run of ``.ci/run`` on commit
+20a2c76), and passes the kit's KLayout DRC deck, Magic's DRC and LVS.
 
 .. image:: mdac_layout.png
 
@@ -311,4 +312,4 @@ The table below lists them with their figures in the verification run of
 The crossed corners of the specification's ranges that the locked corners
 leave out (eleven, design notes, section 4.24) met every row of the
 stability bench and, at two of them, of the start-up bench, in one run each
-outside CI.
+outside CI (signoff sim, schematic, on the design of commit 20a2c76).

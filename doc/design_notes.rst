@@ -486,7 +486,8 @@ which they were met.
    its guard row supply_met stay.
    With the common-mode changes of 5.5 the worst of the ten samples reads
    0.461 mV at slow (sample 3), 0.334 at typical, 0.236 at slow_hot and
-   0.308 at fast (signoff sim of the supply bench, ten samples a corner),
+   0.308 at fast (signoff sim of the supply bench, schematic, ten samples
+   a corner),
    so the row is met at every corner and supply_met is gone (the same in
    the verification run of .ci/run on commit 20a2c76). Which of the
    changes moved the slow figure was not traced.
@@ -669,24 +670,28 @@ which they were met.
       (4.15) because the first stage drove the full second-stage current
       through it; with the first stage shorted the second stage keeps only
       its output conductance. Shorting the first stage alone left the
-      outputs decaying with a time constant of about 25 ns. Both close
-      in the early phase in pipeline mode (below). At slow both devices conduct weakly near
-      VCM, and the outputs still end the sampling phase about 0.13 V
-      apart after a full-scale step (schematic).
+      outputs decaying with a time constant of about 25 ns (schematic).
+      Both close in the early phase in pipeline mode (below). At slow both
+      devices conduct weakly near VCM, and the outputs still end the
+      sampling phase about 0.13 V apart after a full-scale step
+      (schematic).
    3. One output weighed more in cmc. OUTN's track ran 37 um beside cmc
       with one free track between them, while OUTP's lay three tracks
-      away behind the CMFB plates: 3.42 against 2.03 fF to cmc. With the
+      away behind the CMFB plates: 3.42 against 2.03 fF to cmc in the
+      extraction. With the
       outputs shorted in sampling, that difference carries the last
       residue into the common mode, and the common mode at the end of
       sampling fell by 0.75 mV for each 0.1 V of the previous residue at
-      typical (-10 mV at the top level). The layout script now keeps three
+      typical (-10 mV at the top level, extracted). The layout script now
+      keeps three
       free tracks between cmc and either output: 2.66 against 2.04 fF, and
       half the drift.
 
    With all three, cm_drawn reads 7.68 mV at typical, 14.05 at slow, 7.06
    at slow_hot and 5.69 at fast, and the residue row on the extracted core
-   0.025, 0.022, 0.014 and 0.061 % FS, in these runs and in the
-   verification run of .ci/run on commit 20a2c76. The slow figure comes from the
+   0.025, 0.022, 0.014 and 0.061 % FS (extracted), in these runs and in
+   the verification run of .ci/run on commit 20a2c76. The slow figure
+   comes from the
    amplify phase after the step from the top level to -FS, the hardest
    transition of the bench: the extracted stage settles later than the
    schematic, overshoots to -1.01 V for -0.8, and its common mode, kicked
@@ -694,7 +699,8 @@ which they were met.
    the phase, where the schematic ends 2.8 mV from it. The row stays on
    the pending list (two attempts: the quiet nets of 5.2, and this one).
 
-   The output short in test mode was tried first, as the plan's switch
+   On the schematic, the output short in test mode was tried first, as
+   the plan's switch
    table has it, and broke the plan's assumption that the floating Cf
    plates do not follow the output reset: through the open CFO they fell
    with the outputs, and the stage-2 plate went down to 0.068 V at fast in
@@ -705,10 +711,10 @@ which they were met.
    mode, loaded the early-phase nets that also time TOP and TRK: the
    start-up bench at fast then counted 19 cycles, from one stage-1
    decision taken wrongly 50 mV from its threshold, and the plate fell to
-   0.098 V there and to 0.076 V in the probe at typical, x = +0.6. OSH now closes on the stage's comparator track line, TRK1 or
-   TRK2, which is the early phase in pipeline mode and stays low in test
+   0.098 V there and to 0.076 V in the probe at typical, x = +0.6. OSH
+   now closes on the stage's comparator track line, TRK1 or TRK2, which is the early phase in pipeline mode and stays low in test
    mode, so clkgen is unchanged: 2 cycles and 0.107 V at fast (signoff sim
-   of the start-up bench, one run each).
+   of the start-up bench, schematic, one run each).
 
 6. Model and decimator
 ======================

@@ -310,7 +310,8 @@ the project's own configuration.
      - LVT select switches (2.9 kohm at slow).
      - project row chain_drawn (drawn core's configuration).
    * - F19
-     - Extracted core, slow: common mode 74.8 mV from VCM. The CMFB
+     - Extracted core, slow: common mode 74.8 mV from VCM (verification
+       run of d495524). The CMFB
        reference's fingers were half the core's width, the outputs sat at
        the rails while sampling, and OUTN ran beside cmc.
      - serious

@@ -213,8 +213,9 @@ POWER = ["VSS", "VDDA"]
 QUIET  = {"INP", "INN", "zp", "zn", "cmc", "cmfb_bp", "cmfb_bn"}
 CLOCKS = {"CMS", "CMA", "cmsb", "cmab"}
 
-# cmc sums the outputs through 53 fF sense capacitors, so a track of one
-# output beside it weighs that output more: three free tracks between them.
+# A quiet net gets three free tracks beside an output. For cmc this is the
+# reason: it sums the outputs through 53 fF sense capacitors, so a track of
+# one output beside it weighs that output more.
 SENSED = {"OUTP", "OUTN"}
 
 # ----------------------------------------------------------------------------

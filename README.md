@@ -95,15 +95,15 @@ reasons. The datasheet (`doc/datasheet.rst`) gives each row at each corner.
 | chain_drawn (core) | <= 0.1 % FS | 0.03348 % FS | slow_hot | met | extracted |
 | residue_typ (core) | <= 0.1 % FS | 0.02469 % FS | typical | met | extracted |
 
-The model misses its SNDR row at slow by 7.1 dB, from the stage-1 OTA's
-noise (design notes, section 6.1). Of three design attempts on the
+In the verification run of 20a2c76, the model misses its SNDR row at slow
+by 7.1 dB, from the stage-1 OTA's noise (design notes, section 6.1). Of three design attempts on the
 schematic, the third (degenerated fold sinks and a shorter input pair) read
 72.2 dB on the model (signoff sim of the model bench at slow), but it is not
 taken until the drawn core follows it and the probe's Cf plate bound is
 checked at every corner. The extracted core's output common mode misses by
-4.05 mV at slow, at the end of the amplify phase after the step from the
+4.05 mV at slow (extracted), at the end of the amplify phase after the step from the
 top level to -FS (design notes, section 5.5), and the test-mode offset
-misses in 12 of 16 mismatch samples (section 1.9).
+misses in 12 of 16 mismatch samples (schematic, section 1.9).
 
 ## 3. Drawn stage-1 core
 
@@ -118,6 +118,9 @@ capacitance only (`signoff run signoff/mdac.toml --only drc,lvs,pex`).
 Its configuration simulates the extracted core in the residue bench and in
 the chain bench, where both stages are the drawn core and the comparators
 and clkgen decide the DAC (row chain_drawn, at slow and slow_hot).
+
+The figures below come from `make layout` and the extraction in the
+verification run of 20a2c76.
 
 | Figure | Value |
 |---|---|
@@ -134,7 +137,8 @@ the P-side sampling units (`tests/faults/cs_full_met4.patch`), which the
 residue row at typical must catch. The front end's benches simulate the
 schematic with its estimated wire loads, since the extracted stage runs more
 than twice as long, which would take the front end's spec check from 40 to
-roughly 90 of CI's 120 minutes.
+roughly 90 of CI's 120 minutes (an estimate from the verification run of
+20a2c76).
 
 ## 4. Pins
 
