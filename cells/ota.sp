@@ -20,11 +20,11 @@ xmncn   vcn   vcn   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 p
 * CMFB reference, a half first stage at half the current
 xmri1   ri    vbp   VDDA  VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58        $ one tail finger
 xmri2   ri    vbp   VDDA  VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58        $ one tail finger
-xmrin1  rs    VCMI  ri    ri   sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ one input finger
-xmrin2  rs    VCMI  ri    ri   sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ one input finger
-xmrs1   rs    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ one sink finger
-xmrs2   rs    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ one sink finger
-xmrs3   rs    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ one sink finger
+xmrin1  rs    VCMI  ri    ri   sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ one input finger
+xmrin2  rs    VCMI  ri    ri   sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ one input finger
+xmrs1   rs    vsk   rss   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ one sink finger
+xmrs2   rs    vsk   rss   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ one sink finger
+xmrs3   rs    vsk   rss   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ one sink finger
 xmrc    q     vcn   rs    VSS  sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58       $ NMOS cascode over 2
 xmrk    q     vcp   rt    VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58       $ PMOS cascode over 2
 xmrd1   rt    q     VDDA  VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ one top finger, its gate is the balancing vcmp
@@ -39,9 +39,9 @@ xmpbl   vbl   vbl   VDDA  VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 
 * input common mode
 xmpvx   vx    vbp   VDDA  VDDA sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58        $ 10 uA into the level stack
 xmvxb   vx    vx    va    VSS  sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ wide replica of the follower
-xmvxa   va    va    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ near zero TC density
+xmvxa   va    va    VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ dense: VCMI 59 to 74 mV above its level at 4 um, from the tail room of the L = 1 um pair
 xmfb    vy    vbp   VDDA  VDDA sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58        $ 20 uA follower bias, also the sourcing limit
-xmf1    vy    vx    VCMI  VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ dense follower, VCMI 0.44 V at slow keeps 0.32 V on the idle tail
+xmf1    vy    vx    VCMI  VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ dense follower, VCMI 0.50 V at slow and 0.36 V at fast
 xmf2    VCMI  vy    VSS   VSS  sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ shunt device, high Vt keeps xmf1 saturated
 
 * first stage
@@ -53,26 +53,26 @@ xmt5    tail  vbp   VDDA  VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 
 xmt6    tail  vbp   VDDA  VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58        $ 60 uA tail in eight fingers
 xmt7    tail  vbp   VDDA  VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58        $ 60 uA tail in eight fingers
 xmt8    tail  vbp   VDDA  VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58        $ 60 uA tail in eight fingers
-xmip1   fn    INP   tail  tail sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ large area for flicker and offset
-xmip2   fn    INP   tail  tail sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ large area for flicker and offset
-xmip3   fn    INP   tail  tail sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ large area for flicker and offset
-xmip4   fn    INP   tail  tail sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ large area for flicker and offset
-xmin1   fp    INN   tail  tail sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ matched to xmip
-xmin2   fp    INN   tail  tail sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ matched to xmip
-xmin3   fp    INN   tail  tail sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ matched to xmip
-xmin4   fp    INN   tail  tail sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ matched to xmip
-xmsn1   fn    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ 75 uA fold sink in six fingers, above the 60 uA tail
-xmsn2   fn    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ 75 uA fold sink in six fingers, above the 60 uA tail
-xmsn3   fn    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ 75 uA fold sink in six fingers, above the 60 uA tail
-xmsn4   fn    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ 75 uA fold sink in six fingers, above the 60 uA tail
-xmsn5   fn    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ 75 uA fold sink in six fingers, above the 60 uA tail
-xmsn6   fn    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ 75 uA fold sink in six fingers, above the 60 uA tail
-xmsp1   fp    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ matched to xmsn
-xmsp2   fp    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ matched to xmsn
-xmsp3   fp    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ matched to xmsn
-xmsp4   fp    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ matched to xmsn
-xmsp5   fp    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ matched to xmsn
-xmsp6   fp    IBIAS VSS   VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ matched to xmsn
+xmip1   fn    INP   tail  tail sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ L = 1 um halves the gate load on the summing node, which multiplies the OTA noise and offset
+xmip2   fn    INP   tail  tail sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ L = 1 um halves the gate load on the summing node, which multiplies the OTA noise and offset
+xmip3   fn    INP   tail  tail sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ L = 1 um halves the gate load on the summing node, which multiplies the OTA noise and offset
+xmip4   fn    INP   tail  tail sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ L = 1 um halves the gate load on the summing node, which multiplies the OTA noise and offset
+xmin1   fp    INN   tail  tail sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ matched to xmip
+xmin2   fp    INN   tail  tail sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ matched to xmip
+xmin3   fp    INN   tail  tail sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ matched to xmip
+xmin4   fp    INN   tail  tail sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58    $ matched to xmip
+xmsn1   fn    vsk   sn    VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ 75 uA fold sink in six fingers, each over a 10 kohm unit, above the 60 uA tail
+xmsn2   fn    vsk   sn    VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ 75 uA fold sink in six fingers, each over a 10 kohm unit, above the 60 uA tail
+xmsn3   fn    vsk   sn    VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ 75 uA fold sink in six fingers, each over a 10 kohm unit, above the 60 uA tail
+xmsn4   fn    vsk   sn    VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ 75 uA fold sink in six fingers, each over a 10 kohm unit, above the 60 uA tail
+xmsn5   fn    vsk   sn    VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ 75 uA fold sink in six fingers, each over a 10 kohm unit, above the 60 uA tail
+xmsn6   fn    vsk   sn    VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ 75 uA fold sink in six fingers, each over a 10 kohm unit, above the 60 uA tail
+xmsp1   fp    vsk   sp    VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ matched to xmsn
+xmsp2   fp    vsk   sp    VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ matched to xmsn
+xmsp3   fp    vsk   sp    VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ matched to xmsn
+xmsp4   fp    vsk   sp    VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ matched to xmsn
+xmsp5   fp    vsk   sp    VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ matched to xmsn
+xmsp6   fp    vsk   sp    VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ matched to xmsn
 xmcn    o1n   vcn   fn    VSS  sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58        $ NMOS cascode, wide to keep the sinks saturated
 xmcp    o1p   vcn   fp    VSS  sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58        $ matched to xmcn
 xmkn    o1n   vcp   tn    VDDA sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58      $ PMOS cascode
@@ -85,6 +85,28 @@ xmqp1   tp    vcmp  VDDA  VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16
 xmqp2   tp    vcmp  VDDA  VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ matched to xmqn
 xmqp3   tp    q     VDDA  VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ matched to xmqn3
 xmqp4   tp    q     VDDA  VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ matched to xmqn4
+
+* fold-sink degeneration: one 10 kohm unit a finger (1.6 kohm a side at
+* typical) cuts the sinks' noise current by (1 + gm R)^2, about 7, where
+* they gave 93 % of the OTA's flicker and 80 % of its white input noise
+xrsn1   sn    VSS   VSS   sky130_fd_pr__res_high_po w=0.69 l=20 $ one unit a sink finger, 135 mV at 12.5 uA
+xrsn2   sn    VSS   VSS   sky130_fd_pr__res_high_po w=0.69 l=20 $ one unit a sink finger, 135 mV at 12.5 uA
+xrsn3   sn    VSS   VSS   sky130_fd_pr__res_high_po w=0.69 l=20 $ one unit a sink finger, 135 mV at 12.5 uA
+xrsn4   sn    VSS   VSS   sky130_fd_pr__res_high_po w=0.69 l=20 $ one unit a sink finger, 135 mV at 12.5 uA
+xrsn5   sn    VSS   VSS   sky130_fd_pr__res_high_po w=0.69 l=20 $ one unit a sink finger, 135 mV at 12.5 uA
+xrsn6   sn    VSS   VSS   sky130_fd_pr__res_high_po w=0.69 l=20 $ one unit a sink finger, 135 mV at 12.5 uA
+xrsp1   sp    VSS   VSS   sky130_fd_pr__res_high_po w=0.69 l=20 $ one unit a sink finger, 135 mV at 12.5 uA
+xrsp2   sp    VSS   VSS   sky130_fd_pr__res_high_po w=0.69 l=20 $ one unit a sink finger, 135 mV at 12.5 uA
+xrsp3   sp    VSS   VSS   sky130_fd_pr__res_high_po w=0.69 l=20 $ one unit a sink finger, 135 mV at 12.5 uA
+xrsp4   sp    VSS   VSS   sky130_fd_pr__res_high_po w=0.69 l=20 $ one unit a sink finger, 135 mV at 12.5 uA
+xrsp5   sp    VSS   VSS   sky130_fd_pr__res_high_po w=0.69 l=20 $ one unit a sink finger, 135 mV at 12.5 uA
+xrsp6   sp    VSS   VSS   sky130_fd_pr__res_high_po w=0.69 l=20 $ one unit a sink finger, 135 mV at 12.5 uA
+xrrs1   rss   VSS   VSS   sky130_fd_pr__res_high_po w=0.69 l=20 $ one unit a reference sink finger
+xrrs2   rss   VSS   VSS   sky130_fd_pr__res_high_po w=0.69 l=20 $ one unit a reference sink finger
+xrrs3   rss   VSS   VSS   sky130_fd_pr__res_high_po w=0.69 l=20 $ one unit a reference sink finger
+xmpsk   vsk   vbp   VDDA  VDDA sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58        $ 12.5 uA, one sink finger's current
+xmsk    vsk   vsk   rk    VSS  sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ replica sink finger sets the degenerated sinks' gate
+xrsk    rk    VSS   VSS   sky130_fd_pr__res_high_po w=0.69 l=20 $ its unit
 
 * common-mode control
 xmcm1   vcmp  cmc   VSS   VSS  sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58         $ turns the CMFB level into current, long to match xmnrf at another drain voltage

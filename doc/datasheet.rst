@@ -26,8 +26,10 @@ reuse of the blocks in test mode.
                    +---- clkgen: phases, NAND/NOR gating, DAC decode, y register <-- CLK, TEST_EN, RST_N
                                       +--> BIT, TEST_ON --> decimator --> TEST_OUT
 
-Each ``mdac`` holds a fully differential two-stage Miller OTA with a
-switched-capacitor CMFB and a Miller capacitor bank selected by CSEL[1:0],
+Each ``mdac`` holds a fully differential two-stage Miller OTA, whose
+fold sinks each stand on a poly resistor unit to cut their flicker noise,
+with a switched-capacitor CMFB and a Miller capacitor bank selected by
+CSEL[1:0],
 four sampling and four feedback ``cap_mim_m3_1`` units per side, and
 bootstrapped NMOS switches. While a stage samples in pipeline mode, its
 output short OSH ties the OTA's first-stage outputs together and OUTP to

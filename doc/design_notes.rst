@@ -84,6 +84,34 @@ which they were met.
    phase 1 on a storage capacitor of its own or by chopping the probe
    between frames.
 
+   The pair is at L = 1 um again, with the degenerated fold sinks of 6.1
+   and the higher VCMI of 1.10, which keeps the plate above its row. This
+   is the second attempt: the offset bench reads a sigma of 5.05 mV and 8
+   of 16 samples beyond the row, the worst at 1.23 % FS (signoff sim of
+   the offset bench at typical, schematic, 16 samples), against 7.04 mV,
+   12 of 16 and 2.99 % FS in the verification run of .ci/run on commit
+   20a2c76. The row stays open, 2.5 times short at its
+   worst sample, and offset cancellation remains the next attempt.
+
+1.10 Floating Cf plate at 0.073 V with the shorter input pair
+   With the pair at L = 1 um and the degenerated fold sinks of 6.1, the
+   stage-2 Cf top plate in the probe fell to 0.073 V at typical, x = +0.6,
+   against the 0.1 V of row cf_plate_low (0.112 V before), and to 0.102 V
+   at fast in the start-up bench (signoff sim, one run each, schematic).
+   The lowest point is not in the sampling phase, where the plate floats
+   at about 0.23 V, but in the first 5 ns of stage 2's integrating phase,
+   when CFT closes onto the summing node; the plate sits at 0.36 V for the
+   rest of that phase. Both levels are the island's, which VCMI sets. The
+   shorter pair needs less gate-source voltage, so the tail kept 315 mV at
+   slow against 239 mV at L = 2 um (row tail_headroom, at least 215 mV).
+   That room now goes to VCMI: xmvxa, the lower diode of its level stack,
+   is 2 um wide where it was 4, which raises VCMI by 59 to 74 mV, to
+   0.424 V at typical, 0.497 V at slow, 0.394 V at slow_hot and 0.363 V at
+   fast (operating point of the core). The plate then reads 0.155 V at
+   typical and 0.150 V at fast, x = +0.6, in the probe, and 0.159 V at
+   fast in the start-up bench, with the tail at 258.9 mV at slow (signoff
+   sim, one run each, schematic).
+
 2. Switches and comparator
 ==========================
 
@@ -716,10 +744,47 @@ which they were met.
    mode, so clkgen is unchanged: 2 cycles and 0.107 V at fast (signoff sim
    of the start-up bench, schematic, one run each).
 
+   With the degenerated fold sinks, the shorter pair and the higher VCMI
+   of 6.1 and 1.10, cm_drawn reads 6.84 mV at slow, 9.92 at typical, 7.26
+   at slow_hot and 8.97 at fast (signoff sim of the residue bench in the
+   drawn core's configuration, extracted, one run a corner). The worst
+   figures now come from the sampling phase: at typical the output common
+   mode at its end lies between +0.2 and -9.9 mV from VCM over the bench's
+   levels, lower after a larger positive residue (the 0.62 fF by which cmc
+   sees OUTN more than OUTP), and between -0.8 and +2.8 mV at the end of
+   amplify. The core before the change shows the same pattern, -0.7 to
+   -7.7 mV in sampling (7.68 mV at typical; extracted, one run each).
+
+   A VSS shield track between cmc and any net that follows an output
+   (OUTP, OUTN and the refresh plates) was tried in the layout script:
+   the cmc couplings to OUTP and OUTN came to 1.83 and 1.91 fF, and the
+   sampling-phase level varied less over the levels, but it moved down to
+   -6.4 to -11.2 mV, and cm_drawn read 11.18 mV
+   at typical and 10.74 at fast (extracted, one run each), so it is not
+   kept. The extracted couplings point at the clocks' wiring onto cmc, an
+   estimate that no run has checked: at the start of sampling CMS and cmab
+   rise and CMA and cmsb fall, and with 1.60, 1.24, 0.61 and 0.43 fF from
+   CMS, cmsb, cmab and CMA to cmc the net kick is about 1 fC, which the
+   loop would turn into about -9 mV of output common mode through the
+   106 fF of sense capacitance; the shield raised the CMS coupling to
+   1.85 fF. The dummies on cmc cancel the switches' channel charge only.
+   Equal wiring coupling of each clock and its complement onto cmc is the
+   next step; it was not tried.
+
+5.6 Resistor implants side by side (rpm.2)
+   The first layout of the degenerated fold sinks (6.1) put the sixteen
+   res_high_po units of the sink band at the device gap of 0.8 um, and
+   KLayout's deck found eleven faults of rule rpm.2 (0.84 um between
+   resistor implants), one between each two neighbouring units. The
+   layout script now spaces two resistors in a row by 0.9 um. DRC, LVS
+   and extraction pass, and the core grew from 232.05 x 369.25 um to
+   232.05 x 413.21 um (95,885 um2), because the 20 um units make the sink
+   and bias bands taller.
+
 6. Model and decimator
 ======================
 
-6.1 Model SNDR of 62 dB at slow (open)
+6.1 Model SNDR of 62 dB at slow
    The model reads 62.23 dB at slow and 60.70 dB at typical against the
    70 dB of row model_sndr, with the ideal loop at 85.0 dB (signoff sim of
    the model bench, one run a corner; noise estimated from .noise and
@@ -767,12 +832,29 @@ which they were met.
       stage-2 Cf plate fell to 0.103 V against 0.1 V, and the stage-1 common
       mode at slow rose from 10.15 to 13.1 mV in the sampling phase.
 
-   Attempt 3 meets the row on the model. It is not taken yet, because the
-   drawn core still holds the old OTA (its layout, LVS and extracted rows
-   must follow, with six resistor units a side), the probe ran at one
-   corner and input only, with the plate bound 3 mV from its limit, and
-   the chain, start-up, supply and current benches did not run with it.
-   The stretch row's 76 dB would next need the top sources' noise cut.
+   Attempt 3 met the row on the model but was not taken at first, because
+   the drawn core still held the old OTA, the probe had run at one corner
+   and input only, with the plate bound 3 mV from its limit, and the chain,
+   start-up, supply and current benches had not run with it.
+
+   It is now taken, on top of the common-mode changes of 5.5. Each of the
+   twelve fold-sink fingers and the three reference sink fingers stands on
+   its own res_high_po unit of w = 0.69, l = 20 um (9.9 kohm at typical,
+   11.0 kohm at ss with high R, so 1.65 and 1.83 kohm a side), and a
+   replica finger on the same unit, fed 12.5 uA from the PMOS reference,
+   sets their gate. The pair and the reference's input fingers are at
+   L = 1 um. The units are drawn beside the sinks in the sink band and
+   beside the reference sinks in the bias band (5.6). With the pair's
+   shorter channel the stage-2 Cf plate in the probe fell to 0.073 V at
+   typical, x = +0.6, and VCMI is raised by 66 mV to lift it (1.10).
+   The model reads 73.9 dB at slow with a swing margin of 114.5 mV, the
+   tail headroom at slow is 258.9 mV, and every phase margin holds at
+   slow and fast (signoff sim of the model, residue and stability benches,
+   schematic, one run a corner, on the change of this entry). At fast the
+   model's DC sweep of the OTA's swing, from -1.5 to +1.5 V, no longer
+   reached the point where the gain falls by 6 dB, and the bench stopped;
+   it now sweeps from -2 to +2 V on the same 10 mV grid. The stretch
+   row's 76 dB would next need the top sources' noise cut.
 
 6.2 Truncation tolerance lowered by the co-simulation
    With the decimator in d_cosim, ngspice lowered trtol from 7 to 1 for the

@@ -94,8 +94,8 @@ The table below holds every finding and where it is covered.
        noise from .noise.
      - model bench at slow: rows model_sndr and model_sndr_stretch, with
        kT/C of each sampling event and the OTA's thermal and flicker noise
-       from .noise. Row model_sndr is missed and on the pending list (design
-       notes, section 6.1).
+       from .noise. Row model_sndr is met with the degenerated fold sinks
+       and the input pair at L = 1 um (design notes, section 6.1).
    * - DR9
      - TEST_EN synchronised twice, or high at power-up, leaves the
        decimator and the integrators out of step.
@@ -192,7 +192,8 @@ the project's own configuration.
      - VCMI moved the wrong way over the corners (0.60 V at slow) and left
        the tail 0.17 V against a saturation voltage of 0.11 V.
      - moderate
-     - Denser VCMI follower: 0.44 V at slow (design notes 4.13).
+     - Denser VCMI follower: 0.44 V at slow (design notes 4.13); 0.50 V
+       at slow since the pair is at L = 1 um (design notes 1.10).
      - project row tail_headroom (residue bench, least tail voltage over the
        levels).
    * - F4
@@ -218,9 +219,10 @@ the project's own configuration.
      - serious
      - Partly fixed: the ota_offset design bench ranks the top sources
        (61 %) and fold sinks (31 %) first, and the summing node's gate load
-       makes the test-mode offset 4.35 times the OTA offset. An input pair
-       at L = 1 um lowered that factor to 2.66 but moved a Cf plate below
-       its row and is not taken (design notes 1.9). The row misses, and
+       makes the test-mode offset 4.35 times the OTA offset. The input
+       pair at L = 1 um lowers that factor to 2.66, and a higher VCMI
+       keeps the Cf plate above its row (design notes 1.9, 1.10). With it
+       and the degenerated fold sinks of DR8 the row still misses, and
        offset cancellation in test mode is the next attempt.
      - project row offset_test (offset bench, test-mode integrator, 16
        samples, every sample within 0.5 % FS); ``make probe-offset`` runs the

@@ -28,22 +28,24 @@ MOSFETS = [
     ("xmncn",  "nfet_01v8",      1,     2,    1,  "vcn",      "vcn",   "VSS",      "VSS"),
     ("xmri1",  "pfet_01v8",      12,    1,    2,  "ri",       "vbp",   "VDDA",     "VDDA"),
     ("xmri2",  "pfet_01v8",      12,    1,    2,  "ri",       "vbp",   "VDDA",     "VDDA"),
-    ("xmrin1", "pfet_01v8_lvt",  12,    2,    2,  "rs",       "VCMI",  "ri",       "ri"),
-    ("xmrin2", "pfet_01v8_lvt",  12,    2,    2,  "rs",       "VCMI",  "ri",       "ri"),
-    ("xmrs1",  "nfet_01v8",      5,     1,    2,  "rs",       "IBIAS", "VSS",      "VSS"),
-    ("xmrs2",  "nfet_01v8",      5,     1,    2,  "rs",       "IBIAS", "VSS",      "VSS"),
-    ("xmrs3",  "nfet_01v8",      5,     1,    2,  "rs",       "IBIAS", "VSS",      "VSS"),
+    ("xmrin1", "pfet_01v8_lvt",  12,    1,    2,  "rs",       "VCMI",  "ri",       "ri"),
+    ("xmrin2", "pfet_01v8_lvt",  12,    1,    2,  "rs",       "VCMI",  "ri",       "ri"),
+    ("xmrs1",  "nfet_01v8",      5,     1,    2,  "rs",       "vsk",   "rss",      "VSS"),
+    ("xmrs2",  "nfet_01v8",      5,     1,    2,  "rs",       "vsk",   "rss",      "VSS"),
+    ("xmrs3",  "nfet_01v8",      5,     1,    2,  "rs",       "vsk",   "rss",      "VSS"),
     ("xmrc",   "nfet_01v8",      10,    0.5,  2,  "q",        "vcn",   "rs",       "VSS"),
     ("xmrk",   "pfet_01v8",      8,     0.5,  2,  "q",        "vcp",   "rt",       "VDDA"),
     ("xmrd1",  "pfet_01v8",      4,     0.5,  2,  "rt",       "q",     "VDDA",     "VDDA"),
     ("xmrd2",  "pfet_01v8",      4,     0.5,  2,  "rt",       "q",     "VDDA",     "VDDA"),
     ("xmrm",   "pfet_01v8",      8,     1,    4,  "vbref",    "q",     "VDDA",     "VDDA"),
     ("xmnrf",  "nfet_01v8",      10,    2,    4,  "vbref",    "vbref", "VSS",      "VSS"),
+    ("xmpsk",  "pfet_01v8",      20,    1,    5,  "vsk",      "vbp",   "VDDA",     "VDDA"),
+    ("xmsk",   "nfet_01v8",      5,     1,    2,  "vsk",      "vsk",   "rk",       "VSS"),
     ("xmnbl",  "nfet_01v8",      4,     1,    2,  "vbl",      "IBIAS", "VSS",      "VSS"),
     ("xmpbl",  "pfet_01v8",      10,    0.5,  4,  "vbl",      "vbl",   "VDDA",     "VDDA"),
     ("xmpvx",  "pfet_01v8",      16,    1,    4,  "vx",       "vbp",   "VDDA",     "VDDA"),
     ("xmvxb",  "nfet_01v8_lvt",  12,    1,    4,  "vx",       "vx",    "va",       "VSS"),
-    ("xmvxa",  "nfet_01v8_lvt",  4,     1,    2,  "va",       "va",    "VSS",      "VSS"),
+    ("xmvxa",  "nfet_01v8_lvt",  2,     1,    2,  "va",       "va",    "VSS",      "VSS"),
     ("xmfb",   "pfet_01v8",      32,    1,    8,  "vy",       "vbp",   "VDDA",     "VDDA"),
     ("xmf1",   "nfet_01v8_lvt",  1.5,   1,    1,  "vy",       "vx",    "VCMI",     "VSS"),
     ("xmf2",   "nfet_01v8",      4,     1,    2,  "VCMI",     "vy",    "VSS",      "VSS"),
@@ -55,26 +57,26 @@ MOSFETS = [
     ("xmt6",   "pfet_01v8",      12,    1,    2,  "tail",     "vbp",   "VDDA",     "VDDA"),
     ("xmt7",   "pfet_01v8",      12,    1,    2,  "tail",     "vbp",   "VDDA",     "VDDA"),
     ("xmt8",   "pfet_01v8",      12,    1,    2,  "tail",     "vbp",   "VDDA",     "VDDA"),
-    ("xmip1",  "pfet_01v8_lvt",  12,    2,    2,  "fn",       "INP",   "tail",     "tail"),
-    ("xmip2",  "pfet_01v8_lvt",  12,    2,    2,  "fn",       "INP",   "tail",     "tail"),
-    ("xmip3",  "pfet_01v8_lvt",  12,    2,    2,  "fn",       "INP",   "tail",     "tail"),
-    ("xmip4",  "pfet_01v8_lvt",  12,    2,    2,  "fn",       "INP",   "tail",     "tail"),
-    ("xmin1",  "pfet_01v8_lvt",  12,    2,    2,  "fp",       "INN",   "tail",     "tail"),
-    ("xmin2",  "pfet_01v8_lvt",  12,    2,    2,  "fp",       "INN",   "tail",     "tail"),
-    ("xmin3",  "pfet_01v8_lvt",  12,    2,    2,  "fp",       "INN",   "tail",     "tail"),
-    ("xmin4",  "pfet_01v8_lvt",  12,    2,    2,  "fp",       "INN",   "tail",     "tail"),
-    ("xmsn1",  "nfet_01v8",      5,     1,    2,  "fn",       "IBIAS", "VSS",      "VSS"),
-    ("xmsn2",  "nfet_01v8",      5,     1,    2,  "fn",       "IBIAS", "VSS",      "VSS"),
-    ("xmsn3",  "nfet_01v8",      5,     1,    2,  "fn",       "IBIAS", "VSS",      "VSS"),
-    ("xmsn4",  "nfet_01v8",      5,     1,    2,  "fn",       "IBIAS", "VSS",      "VSS"),
-    ("xmsn5",  "nfet_01v8",      5,     1,    2,  "fn",       "IBIAS", "VSS",      "VSS"),
-    ("xmsn6",  "nfet_01v8",      5,     1,    2,  "fn",       "IBIAS", "VSS",      "VSS"),
-    ("xmsp1",  "nfet_01v8",      5,     1,    2,  "fp",       "IBIAS", "VSS",      "VSS"),
-    ("xmsp2",  "nfet_01v8",      5,     1,    2,  "fp",       "IBIAS", "VSS",      "VSS"),
-    ("xmsp3",  "nfet_01v8",      5,     1,    2,  "fp",       "IBIAS", "VSS",      "VSS"),
-    ("xmsp4",  "nfet_01v8",      5,     1,    2,  "fp",       "IBIAS", "VSS",      "VSS"),
-    ("xmsp5",  "nfet_01v8",      5,     1,    2,  "fp",       "IBIAS", "VSS",      "VSS"),
-    ("xmsp6",  "nfet_01v8",      5,     1,    2,  "fp",       "IBIAS", "VSS",      "VSS"),
+    ("xmip1",  "pfet_01v8_lvt",  12,    1,    2,  "fn",       "INP",   "tail",     "tail"),
+    ("xmip2",  "pfet_01v8_lvt",  12,    1,    2,  "fn",       "INP",   "tail",     "tail"),
+    ("xmip3",  "pfet_01v8_lvt",  12,    1,    2,  "fn",       "INP",   "tail",     "tail"),
+    ("xmip4",  "pfet_01v8_lvt",  12,    1,    2,  "fn",       "INP",   "tail",     "tail"),
+    ("xmin1",  "pfet_01v8_lvt",  12,    1,    2,  "fp",       "INN",   "tail",     "tail"),
+    ("xmin2",  "pfet_01v8_lvt",  12,    1,    2,  "fp",       "INN",   "tail",     "tail"),
+    ("xmin3",  "pfet_01v8_lvt",  12,    1,    2,  "fp",       "INN",   "tail",     "tail"),
+    ("xmin4",  "pfet_01v8_lvt",  12,    1,    2,  "fp",       "INN",   "tail",     "tail"),
+    ("xmsn1",  "nfet_01v8",      5,     1,    2,  "fn",       "vsk",   "sn",       "VSS"),
+    ("xmsn2",  "nfet_01v8",      5,     1,    2,  "fn",       "vsk",   "sn",       "VSS"),
+    ("xmsn3",  "nfet_01v8",      5,     1,    2,  "fn",       "vsk",   "sn",       "VSS"),
+    ("xmsn4",  "nfet_01v8",      5,     1,    2,  "fn",       "vsk",   "sn",       "VSS"),
+    ("xmsn5",  "nfet_01v8",      5,     1,    2,  "fn",       "vsk",   "sn",       "VSS"),
+    ("xmsn6",  "nfet_01v8",      5,     1,    2,  "fn",       "vsk",   "sn",       "VSS"),
+    ("xmsp1",  "nfet_01v8",      5,     1,    2,  "fp",       "vsk",   "sp",       "VSS"),
+    ("xmsp2",  "nfet_01v8",      5,     1,    2,  "fp",       "vsk",   "sp",       "VSS"),
+    ("xmsp3",  "nfet_01v8",      5,     1,    2,  "fp",       "vsk",   "sp",       "VSS"),
+    ("xmsp4",  "nfet_01v8",      5,     1,    2,  "fp",       "vsk",   "sp",       "VSS"),
+    ("xmsp5",  "nfet_01v8",      5,     1,    2,  "fp",       "vsk",   "sp",       "VSS"),
+    ("xmsp6",  "nfet_01v8",      5,     1,    2,  "fp",       "vsk",   "sp",       "VSS"),
     ("xmcn",   "nfet_01v8",      20,    0.5,  4,  "o1n",      "vcn",   "fn",       "VSS"),
     ("xmcp",   "nfet_01v8",      20,    0.5,  4,  "o1p",      "vcn",   "fp",       "VSS"),
     ("xmkn",   "pfet_01v8",      16,    0.5,  4,  "o1n",      "vcp",   "tn",       "VDDA"),
@@ -121,11 +123,30 @@ MOSFETS = [
     ("xdcn",   "nfet_01v8_lvt",  0.42,  0.15, 1,  "cmc",      "CMS",   "cmc",      "VSS"),
 ]
 
-# res_high_po, vertical, body on VSS
+# res_high_po, vertical, body on VSS. The degeneration units of the fold
+# sinks lie in the sink band, in two groups that mirror each other about
+# the axis with P and N swapped, and those of the reference's sinks lie
+# between its fingers in the bias band.
 # name     l    lower   upper
 RESISTORS = [
     ("xrzp",   6,   "zp",   "o1n"),
     ("xrzn",   6,   "zn",   "o1p"),
+    ("xrsn1",  20,  "sn",   "VSS"),
+    ("xrsn2",  20,  "sn",   "VSS"),
+    ("xrsn3",  20,  "sn",   "VSS"),
+    ("xrsn4",  20,  "sn",   "VSS"),
+    ("xrsn5",  20,  "sn",   "VSS"),
+    ("xrsn6",  20,  "sn",   "VSS"),
+    ("xrsp1",  20,  "sp",   "VSS"),
+    ("xrsp2",  20,  "sp",   "VSS"),
+    ("xrsp3",  20,  "sp",   "VSS"),
+    ("xrsp4",  20,  "sp",   "VSS"),
+    ("xrsp5",  20,  "sp",   "VSS"),
+    ("xrsp6",  20,  "sp",   "VSS"),
+    ("xrrs1",  20,  "rss",  "VSS"),
+    ("xrrs2",  20,  "rss",  "VSS"),
+    ("xrrs3",  20,  "rss",  "VSS"),
+    ("xrsk",   20,  "rk",   "VSS"),
 ]
 
 # cap_mim_m3_1
@@ -165,8 +186,10 @@ BANDS = [
                                  "xmip3", "xmin3", "xmin4", "xmip4", ("dummy", "xmip4")])]),
     ("tail",   True,  [("VDDA", [("dummy", "xmt1"), "xmt1", "xmt2", "xmt3", "xmt4",
                                  "xmt5", "xmt6", "xmt7", "xmt8", ("dummy", "xmt8")])]),
-    ("sink",   False, [("VSS",  [("dummy", "xmsn1"), "xmsn1", "xmsp1", "xmsp2", "xmsn2", "xmsn3", "xmsp3",
-                                 "xmsp4", "xmsn4", "xmsn5", "xmsp5", "xmsp6", "xmsn6", ("dummy", "xmsn6")])]),
+    ("sink",   False, [("VSS",  ["xmsk", "xrsk", "xrsn1", "xrsp1", "xrsp2", "xrsn2", "xrsn3", "xrsp3",
+                                 ("dummy", "xmsn1"), "xmsn1", "xmsp1", "xmsp2", "xmsn2", "xmsn3", "xmsp3",
+                                 "xmsp4", "xmsn4", "xmsn5", "xmsp5", "xmsp6", "xmsn6", ("dummy", "xmsn6"),
+                                 "xrsn4", "xrsp4", "xrsp5", "xrsn5", "xrsn6", "xrsp6"])]),
     ("ncasc",  False, [("VSS",  ["xs1p", "xs0p", "xrzp", "xmdp", "xmcn", "xosh", "xosho", "xmcp", "xmdn", "xrzn", "xs0n", "xs1n"])]),
     ("pcasc",  True,  [("VDDA", ["xmlp", "xmkn", "xmkp", "xmln"])]),
     ("top",    True,  [("VDDA", [("dummy", "xmqn1"), "xmqn1", "xmqp1", "xmqp2", "xmqn2", "xmcd1",
@@ -185,9 +208,9 @@ BANDS = [
     ("miller", None,  [("OUTP",    [["xcbp", "xc0p"], ["xc1p1", "xc1p2"]]),
                        20.0,
                        ("OUTN",    [["xc0n", "xcbn"], ["xc1n1", "xc1n2"]])]),
-    ("nbias",  False, [("VSS",  ["xmref", "xmnbp", "xmncp", "xmnbl", "xmncn", "xmrs1", "xmrs2",
-                                 "xmrs3", "xmrc", "xmnrf", "xmvxb", "xmvxa", "xmf1", "xmf2"])]),
-    ("pbias",  True,  [("VDDA", ["xmpbp", "xmpcp", "xmpcn", "xmpbl", "xmpvx", "xmfb", "xmri1", "xmri2"])]),
+    ("nbias",  False, [("VSS",  ["xmref", "xmnbp", "xmncp", "xmnbl", "xmncn", "xrrs1", "xmrs1", "xrrs2", "xmrs2",
+                                 "xrrs3", "xmrs3", "xmrc", "xmnrf", "xmvxb", "xmvxa", "xmf1", "xmf2"])]),
+    ("pbias",  True,  [("VDDA", ["xmpsk", "xmpbp", "xmpcp", "xmpcn", "xmpbl", "xmpvx", "xmfb", "xmri1", "xmri2"])]),
     ("pref",   True,  [("VDDA", ["xmrk", "xmrd1", "xmrd2", "xmrm"]),
                        ("ri",   ["xmrin1", "xmrin2"])]),
     ("decap",  None,  [("VSS",     [["xcd1", "xcd2"], ["xcd3", "xcd4"]])]),
@@ -203,7 +226,7 @@ SIDE_PORTS = {"OUTP": "left", "OUTN": "right", "IBIAS": "left", "VCMI": "left",
 BOTTOM_PORTS = {"INP": "left", "INN": "right"}
 
 # nets of the two halves, routed as mirror images
-PAIRS = [("INP", "INN"), ("fn", "fp"), ("o1n", "o1p"), ("tn", "tp"), ("OUTP", "OUTN"),
+PAIRS = [("INP", "INN"), ("sn", "sp"), ("fn", "fp"), ("o1n", "o1p"), ("tn", "tp"), ("OUTP", "OUTN"),
          ("zp", "zn"), ("s0p", "s0n"), ("s1p", "s1n"), ("cmfb_tp", "cmfb_tn"), ("cmfb_bp", "cmfb_bn")]
 POWER = ["VSS", "VDDA"]
 
@@ -223,6 +246,7 @@ SENSED = {"OUTP", "OUTN"}
 # ----------------------------------------------------------------------------
 
 DEVICE_GAP    = 0.8
+RES_GAP       = 0.9    # rpm.2: 0.84 between the implants of two resistors side by side
 GROUP_GAP     = 3.0
 PLATE_GAP     = 1.6
 ROW_GAP       = 0.84
@@ -273,7 +297,7 @@ def draw_device_band(scratch, groups):
         diffs = []
         first = next(name for name in names if name in MODEL)
         kind = "n" if MODEL[first][0].startswith("nfet") else "p"
-        for name in names:
+        for name, previous in zip(names, [None] + list(names[:-1])):
             if isinstance(name, float):
                 x += name
                 continue
@@ -291,6 +315,8 @@ def draw_device_band(scratch, groups):
                 continue
             if name in RESISTOR:
                 l, lower, upper = RESISTOR[name]
+                if previous in RESISTOR:
+                    x += RES_GAP - DEVICE_GAP
                 res = dv.res_high_po(scratch, x + 0.29, 0.0, l)
                 for end, net, up in ((res.a, lower, False), (res.b, upper, True)):
                     center = end.center()

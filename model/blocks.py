@@ -509,7 +509,7 @@ def swing_edges(folder):
 .control
 set num_threads=1
 save outp outn vd vcm
-dc vtarget -1.5 1.5 0.01
+dc vtarget -2 2 0.01
 let vout = v(outp) - v(outn)
 let gain = deriv(vout)/deriv(v(vd))
 let cm = (v(outp) + v(outn))/2

@@ -20,8 +20,9 @@ pin, TEST_OUT.
                                    +--> BIT, TEST_ON --> decimator (rtl/) --> TEST_OUT
 ```
 
-Each `mdac` holds a fully differential two-stage Miller OTA with a
-switched-capacitor CMFB and a Miller bank on CSEL[1:0], four sampling and four
+Each `mdac` holds a fully differential two-stage Miller OTA, with
+degenerated fold sinks for low flicker noise, a switched-capacitor CMFB and a
+Miller bank on CSEL[1:0], four sampling and four
 feedback `cap_mim_m3_1` units per side, and bootstrapped NMOS switches; its
 output short OSH closes while the stage samples in pipeline mode. The
 stage-1 core is drawn by one klayout.db script (`make layout`). The drawn
