@@ -781,6 +781,15 @@ which they were met.
    232.05 x 413.21 um (95,885 um2), because the 20 um units make the sink
    and bias bands taller.
 
+5.7 Extracted runs past the time-out
+   In the whole run of .ci/run on commit f8b2836 every extracted residue
+   and chain run of the drawn core's configuration stopped at the default
+   time-out of 30 minutes, and its rows gave no value. The machine ran
+   them at 14 to 19 minutes each alone (10 in the verification run of
+   commit 20a2c76), and during that run it also carried both
+   configurations side by side and up to ten runs of this work's own,
+   outside CI. Both benches of that configuration now allow 90 minutes.
+
 6. Model and decimator
 ======================
 
