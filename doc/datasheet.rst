@@ -134,9 +134,10 @@ first 0.6 us, the floating stage-2 Cf plate falls to -0.24 V at slow
 before the CMFB settles, which forward-biases the junction of the open
 CFT switch, although the reading stays within 0.03 % FS (signoff sim of
 the probe with TEST_EN high from power-up and RST_N at 150 ns, schematic,
-one run a corner and input). Under the power-up order the plate stays at
-0.107 V or more at every corner (start-up bench, verification run of ``.ci/run`` on commit 20a2c76,
-schematic).
+one run a corner and input, on a design before the OTA change of commit
+f8b2836; not repeated on the shipped design). Under the power-up order the
+plate stays at 0.159 V or more at every corner (start-up bench,
+verification run of ``.ci/run`` on commit 1096e41, schematic).
 
 4. Operation
 ============
@@ -196,7 +197,7 @@ in progress and holds TEST_OUT low.
 The probe's reading is x = W/2048 - 1 in units of Vref. The decimator has
 36 flip-flops, all on the falling edge with an asynchronous reset, and
 takes 2,464 um2 in 295 of the kit's high-density standard cells, taps included
-(decimator_flow bench, verification run of ``.ci/run`` on commit 20a2c76).
+(decimator_flow bench, verification run of ``.ci/run`` on commit 1096e41).
 
 5. Characteristics
 ==================
@@ -206,7 +207,7 @@ takes 2,464 um2 in 295 of the kit's high-density standard cells, taps included
 
 The table below gives every row of the specification's limits and the
 project's own rows, worst over the inputs and mismatch samples of each
-corner, from the verification run of ``.ci/run`` on commit 20a2c76. The
+corner, from the verification run of ``.ci/run`` on commit 1096e41. The
 run that gave each figure is named beside it (x is the probe input, a
 sample a fixed-seed mismatch draw). Figures of the model come from the
 numpy and scipy model fed by block runs of the schematic at the same
@@ -219,11 +220,12 @@ pending list of the sign-off with their reasons.
 5.2 Probe transfer
 ------------------
 
-The probe reads the input within 0.03 % FS at every corner, at 0
+The probe reads the input within 0.044 % FS at every corner, at 0
 and +-60 % FS, from one 128-bit frame after 12 settling bits (schematic,
-verification run of ``.ci/run`` on commit 20a2c76; the worst is typical,
+verification run of ``.ci/run`` on commit 1096e41; the worst is slow,
 +60 % FS). The model's long-average DC transfer at the same corner and
-input agrees with the transistor frame within 0.045 % FS.
+input agrees with the transistor frame within 0.065 % FS (the worst is
+fast, -60 % FS).
 
 .. image:: probe_transfer.png
 
@@ -232,7 +234,7 @@ input agrees with the transistor frame within 0.045 % FS.
 
 The stage-1 residue at the end of amplify over 33 DC levels, and its error
 after the offset is removed, for the schematic and for the extracted core,
-are plotted below (verification run of ``.ci/run`` on commit 20a2c76).
+are plotted below (verification run of ``.ci/run`` on commit 1096e41).
 Most of the scatter from level to level comes from the input that the
 bench reads at reltol 1e-4, not from the stage (design notes, section
 4.4).
@@ -243,7 +245,8 @@ bench reads at reltol 1e-4, not from the stage (design notes, section
 --------------
 
 The stage-1 loop gains at typical in the MDAC and in the integrator
-configuration are plotted below (schematic, verification run of ``.ci/run`` on commit 20a2c76).
+configuration are plotted below (schematic, verification run of ``.ci/run``
+on commit 1096e41).
 
 .. image:: loop_gain.png
 
@@ -252,10 +255,10 @@ configuration are plotted below (schematic, verification run of ``.ci/run`` on c
 
 The model's output spectrum at slow, with a 4.6 kHz tone at 60 % FS over
 2^18 cycles under a Hann window, is plotted below. It gives an SNDR of
-62.9 dB at OSR 128 against 70 dB, with 240 uV of in-band noise (verification
-run of ``.ci/run`` on commit 20a2c76), mostly the stage-1 OTA's thermal and
-flicker noise multiplied by the summing node's island capacitance. This row
-is open.
+73.9 dB at OSR 128 against 70 dB, with 64.7 uV of in-band noise: 31.7 uV
+kT/C, 38.7 uV thermal and 41.0 uV flicker noise of the stage-1 OTA
+(verification run of ``.ci/run`` on commit 1096e41). The row is met; the
+stretch row's 76 dB is missed.
 
 .. image:: model_spectrum.png
 
@@ -264,9 +267,9 @@ is open.
 
 The input-referred offset of the stage-1 integrator in test mode over the
 16 fixed-seed mismatch samples at typical is plotted below (schematic,
-verification run of ``.ci/run`` on commit 20a2c76). It is the probe's offset, which calibration-free gain
-does not remove. 12 of 16 samples exceed 0.5 % FS, so this
-row is open.
+verification run of ``.ci/run`` on commit 1096e41). It is the probe's
+offset, which calibration-free gain does not remove. 8 of 16 samples
+exceed 0.5 % FS, the worst at 1.23 % FS, so this row is open.
 
 .. image:: offset_test.png
 
@@ -277,9 +280,9 @@ The stage-1 core is drawn by ``layout/mdac.py``: the switch array at the
 bottom, the capacitor array above it with the sampling and feedback units
 of both sides in one common-centroid array inside a ring of dummies, and
 the OTA on top, all mirrored about one vertical axis. It is
-232.05 x 369.25 um (85,684 um2) with 2,888 fF of extracted wiring
+232.05 x 413.21 um (95,885 um2) with 3,089 fF of extracted wiring
 capacitance (extraction of the verification run of ``.ci/run`` on commit
-20a2c76), and passes the kit's KLayout DRC deck, Magic's DRC and LVS.
+1096e41), and passes the kit's KLayout DRC deck, Magic's DRC and LVS.
 
 .. image:: mdac_layout.png
 
@@ -290,7 +293,7 @@ The rows below are not met today. Each stands in the sign-off's pending
 list with its best figure and reason, and the design notes give the causes.
 
 The table below lists them with their figures in the verification run of
-``.ci/run`` on commit 20a2c76 (schematic unless named).
+``.ci/run`` on commit 1096e41 (schematic unless named).
 
 .. list-table::
    :header-rows: 1
@@ -298,15 +301,15 @@ The table below lists them with their figures in the verification run of
    * - Item
      - Figure
      - Limit
-   * - model_sndr
-     - 62.9 dB at slow (model)
-     - 70 dB
+   * - supply
+     - 0.564 mV at slow, sample 6 (the same in the whole run of ``.ci/run``
+       on commit f8b2836). At slow the row fails in every mismatch sample,
+       and with none, when the edges land just before stage 2 takes the
+       residue in the front end.
+     - 0.5 mV, worst mismatch sample
    * - offset_test
-     - 12 of 16 samples beyond 0.5 % FS, worst 2.99 % FS
+     - 8 of 16 samples beyond 0.5 % FS, worst 1.23 % FS
      - 0.5 % FS, every sample
-   * - cm_drawn (extracted core)
-     - 14.05 mV at slow
-     - 10 mV
    * - stage 1 extracted in the front end
      - the front end's benches still simulate the schematic
      - extracted stage 1
@@ -314,4 +317,5 @@ The table below lists them with their figures in the verification run of
 The crossed corners of the specification's ranges that the locked corners
 leave out (eleven, design notes, section 4.24) met every row of the
 stability bench and, at two of them, of the start-up bench, in one run each
-outside CI (signoff sim, schematic, on the design of commit 20a2c76).
+outside CI (signoff sim, schematic, on the design of commit 20a2c76, before
+the OTA change of commit f8b2836).

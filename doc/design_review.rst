@@ -145,10 +145,13 @@ The table below holds every finding and where it is covered.
      - The supply bench fixes no edge position, so an edge early in the
        amplify phase hides a late edge that breaks the 0.5 mV limit.
      - serious
-     - The bench steps the edge from 1 ns into phase 2 to 1 ns before stage
-       2 samples, both polarities, and reports the largest shift over
-       positions and mismatch samples.
-     - supply bench, row supply (10 samples at every corner).
+     - The stage-pair supply bench steps the edge through phase 2, its
+       last edge ending 0.5 ns before stage 2 samples, both polarities, and
+       reports the largest shift over positions and mismatch samples. In
+       the front end, edges that land just before stage 2 takes the residue
+       fail at slow.
+     - supply bench, row supply (10 samples at every corner); the row is
+       open.
 
 3. Review of the first cut
 ==========================
@@ -319,3 +322,10 @@ the project's own configuration.
      - serious
      - Core finger widths, the OSH of F2, three free tracks beside cmc.
      - project row cm_drawn (drawn core's configuration).
+   * - F20
+     - Supply at slow: front-end edges just before stage 2 takes the residue
+       fail in every sample; the stage-pair bench reads 0.3 ns after its
+       latest edge.
+     - serious
+     - None yet.
+     - row supply, open.
