@@ -97,15 +97,15 @@ reasons. The datasheet (`doc/datasheet.rst`) gives each row at each corner.
 | chain_drawn (core) | <= 0.1 % FS | 0.05062 % FS | slow | met | extracted |
 | residue_typ (core) | <= 0.1 % FS | 0.03547 % FS | typical | met | extracted |
 
-In the verification run of 1096e41, the supply row is open: the supply
-bench reads 0.564 mV at slow in mismatch sample 6 against 0.5 mV in the
-worst sample (the same figure as in the whole run of `.ci/run` on commit
+In the verification run of 1096e41, the supply row is open: the supply bench
+reads 0.564 mV at slow in mismatch sample 6 (schematic) against 0.5 mV in
+the worst sample (the same figure as in the whole run of `.ci/run` on commit
 f8b2836). At slow the row fails in every mismatch sample, and with none,
-when the edges land just before stage 2 takes the residue in the front
-end; the stage-pair bench reads the residue 0.3 ns after its latest edge
-ends, before the move peaks (design notes, section 4.25). The test-mode
-offset misses in 8 of 16 mismatch samples, worst 1.23 % FS (schematic,
-section 1.9). The model meets its SNDR row at slow with 73.9 dB (section
+when the edges land just before stage 2 takes the residue in the front end;
+the stage-pair bench reads the residue 0.3 ns after its latest edge ends,
+before the move peaks (design notes, section 4.25). The test-mode offset
+misses in 8 of 16 mismatch samples, worst 1.23 % FS (schematic, section
+1.9). The model meets its SNDR row at slow with 73.9 dB (model, section
 6.1), and the extracted core's output common mode is met with 9.92 mV at
 typical, its worst corner (section 5.5).
 
