@@ -521,13 +521,13 @@ which they were met.
    commit 20a2c76). Which of the changes moved the slow figure was not
    traced.
    With the OTA change of 6.1 the bench reads 0.564 mV at slow in sample 6
-   (whole runs of .ci/run on commits f8b2836 and 1096e41, schematic), and the row is
-   open. At slow it fails in every mismatch sample, and with none, when
-   the edges land just before stage 2 takes the residue in the front end:
-   the OTA has not recovered from the 50 mV supply step 1 to 2 ns after
-   the edge, while the bench, a stage pair driven by bench sources, reads
-   the residue 0.3 ns after its latest edge ends. No attempt has been
-   made.
+   (whole runs of .ci/run on commits f8b2836 and 1096e41, schematic), and
+   the row is open. At slow it fails in every mismatch sample, and with
+   none, when the edges land just before stage 2 takes the residue in the
+   front end: the OTA has not recovered from the 50 mV supply step 1 to 2
+   ns after the edge, while the bench, a stage pair driven by bench
+   sources, reads the residue 0.3 ns after its latest edge ends. No attempt
+   has been made.
 
 5. Drawn core
 =============
