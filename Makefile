@@ -61,17 +61,13 @@ datasheet:
 	$(PYTHON) doc/plots.py build/signoff --out doc
 	$(PYTHON) doc/results.py build/signoff $$(git rev-parse --short HEAD)
 
-# Whole sign-off of both configurations, side by side. The drawn core runs
-# on a quarter of the cores beside the front end's full share, because two
-# full shares put two runs on every core, which costs a sixth more CPU for
-# the same work. Only SIGNOFF PASS is signed off.
-CORES       := $(shell nproc)
-DRAWN_CORES := $(shell echo $$(( ($(CORES) + 3) / 4 )))
-
+# Whole sign-off of both configurations, side by side so that the drawn
+# core's four runs fill the cores that the front end's last runs leave idle.
+# Only SIGNOFF PASS is signed off.
 signoff: layout
 	mkdir -p build
-	signoff run signoff/mdac.toml -j $(DRAWN_CORES) > build/signoff-mdac.log 2>&1 & \
-	signoff run $(CONFIG) -j $(CORES) | tee build/signoff.log; \
+	signoff run signoff/mdac.toml > build/signoff-mdac.log 2>&1 & \
+	signoff run $(CONFIG) | tee build/signoff.log; \
 	wait; cat build/signoff-mdac.log
 
 pending:
