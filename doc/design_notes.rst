@@ -529,6 +529,21 @@ which they were met.
    sources, reads the residue 0.3 ns after its latest edge ends. No attempt
    has been made.
 
+4.26 CI past its 7,200 seconds (open)
+   CI stopped its run of commit 1096e41 after 7,200 s, and the verification
+   run of that commit took 135 minutes on the machine of that day. On
+   another machine of the same kind the files of 1096e41 took 49.3
+   minutes, with both configurations on all eight cores. Giving the drawn
+   core two cores beside the front end's eight took 54.5 minutes there
+   (verification run of commit d521dfd), so that split was withdrawn. Both
+   runs read the same figures and about 465 run-minutes. The verification
+   run of commit 14009e7, the same files but for the drawn core's
+   time-outs, took 69.4 minutes and 629 run-minutes on that machine later
+   the same day, with the same figures. The run time is set by the
+   machine, and no bench has been made cheaper yet. The extracted benches of
+   the drawn core now allow 60 minutes a run, since they took 23 to 27
+   minutes on the slower machine.
+
 5. Drawn core
 =============
 
@@ -797,7 +812,7 @@ which they were met.
    them at 14 to 19 minutes each alone (10 in the verification run of
    commit 20a2c76), and during that run it also carried both
    configurations side by side and up to ten runs of this work's own,
-   outside CI. Both benches of that configuration now allow 90 minutes.
+   outside CI. Both benches of that configuration now allow 60 minutes.
 
 6. Model and decimator
 ======================

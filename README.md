@@ -141,9 +141,9 @@ output common mode, and its planted fault is a layout slip that LVS passes: full
 the P-side sampling units (`tests/faults/cs_full_met4.patch`), which the
 residue row at typical must catch. The front end's benches simulate the
 schematic with its estimated wire loads, since the extracted stage runs
-about twice as long (23.3 to 25.0 against 10.6 to 13.3 minutes a residue
-run in the verification run of 1096e41), and the front end's spec check
-already took 127 minutes in that run.
+about twice as long (14.7 to 15.9 against 6.2 to 6.8 minutes a residue
+run in the verification run of 14009e7), and the front end's spec check
+already took 66 minutes in that run.
 
 ## 4. Pins
 
@@ -189,8 +189,8 @@ unmet row with its best figure and every part of the specification that is
 not built yet. The front end is not signed off today.
 
 Set up, then run the main job, one probe input (the front end in test mode at
-x = 0.6, typical corner). A probe run took 37.0 to 46.9 minutes in the
-verification run of 1096e41 with every core busy:
+x = 0.6, typical corner). A probe run took 22.7 to 27.0 minutes in the
+verification run of 14009e7 with every core busy:
 
     python3 -m pip install numpy scipy pytest klayout matplotlib
     signoff sim signoff/baos.toml probe --corner typical --at xin=0.6
@@ -231,43 +231,50 @@ The folders below hold the design.
 ## 7. Run times
 
 The times below come from the verification run of `.ci/run` on commit
-1096e41, in a fresh clone with an empty HOME and nothing else running but a
-two-second layout render, with both configurations side by side on eight
-cores. Each figure is the wall time of one run from its folder's first to
-its last file, which is close to its CPU time while every core is busy.
+14009e7, in a fresh clone with an empty HOME and nothing else running, with
+both configurations side by side on all eight cores. Each figure is the
+wall time of one run from its folder's first to its last file.
 
 | Bench | Runs | Minutes a run | Run-minutes |
 |---|---|---|---|
-| probe, 17.2 us of the front end with the decimator | 12 | 37.0 to 46.9 | 504 |
-| supply, 3.2 us of the stage pair | 40 | 5.0 to 7.0 | 228 |
-| residue (mdac, extracted), 4.3 us | 4 | 23.3 to 25.0 | 97 |
-| chain, 4.2 us of the front end | 4 | 16.5 to 18.6 | 71 |
-| startup, 3 us in pipeline mode and 4 us in test mode of the front end | 4 | 16.7 to 18.0 | 68 |
-| offset, 1.7 us of the stage pair | 16 | 3.0 to 3.6 | 52 |
-| chain (mdac, extracted in both stages), slow and slow_hot | 2 | 24.5 to 26.5 | 51 |
-| residue, 4.3 us of the stage pair | 4 | 10.6 to 13.3 | 50 |
-| stability, 1 us transient and seven small AC decks | 4 | 2.4 to 3.2 | 11 |
-| current | 1 | 7.8 | 8 |
-| model, block runs and the model at slow | 1 | 6.0 | 6 |
-| decimator_flow, stock flow on two cores | 1 | 4.1 | 4 |
-| decode, 0.9 us of clkgen | 4 | 0.6 to 0.7 | 3 |
+| probe, 17.2 us of the front end with the decimator | 12 | 22.7 to 27.0 | 298 |
+| supply, 3.2 us of the stage pair | 40 | 1.6 to 2.7 | 87 |
+| residue (mdac, extracted), 4.3 us | 4 | 14.7 to 15.9 | 61 |
+| chain, 4.2 us of the front end | 4 | 9.0 to 10.6 | 40 |
+| startup, 3 us in pipeline mode and 4 us in test mode of the front end | 4 | 9.6 to 10.5 | 40 |
+| chain (mdac, extracted in both stages), slow and slow_hot | 2 | 15.2 to 16.8 | 32 |
+| residue, 4.3 us of the stage pair | 4 | 6.2 to 6.8 | 26 |
+| offset, 1.7 us of the stage pair | 16 | 1.0 to 1.3 | 19 |
+| stability, 1 us transient and seven small AC decks | 4 | 1.2 to 1.5 | 6 |
+| current | 1 | 4.1 | 4 |
+| model, block runs and the model at slow | 1 | 2.3 | 2 |
+| decimator_flow, stock flow on two cores | 1 | 1.8 | 2 |
+| decode, 0.9 us of clkgen | 4 | 0.2 | 1 |
 | decimator_rtl | 1 | under 0.1 | 0 |
-| planted faults, both configurations | 4 | under 0.1 to 15.8 | 24 |
-| whole `.ci/run` | | | 135 wall minutes, 1,177 run-minutes |
+| planted faults, both configurations | 4 | under 0.1 to 9.0 | 12 |
+| whole `.ci/run` | | | 69.4 wall minutes, 629 run-minutes |
 
-The spec check of the front end took 127.3 minutes and its three planted
-faults 7.1 minutes more; the drawn core's configuration ran beside it
-(spec 26.7 minutes, its layout slip 15.9) and ended first. The whole run
-took 135 wall minutes, far beyond the specification's aim of 30 minutes
-for CI. Runs took 2.4 to 6 times as long as in the verification run of
-20a2c76 (probe 11.6 to 16.6 and supply 1.2 to 1.7 minutes a run there);
-that run was on another machine of the same kind and before the OTA
-change of f8b2836, and the shares of the two were not measured. The probe
-takes 43 % of the run-minutes, and the decimator in co-simulation costs
-nothing measurable (a 2 us cut of the deck ran 5.5 CPU-minutes with it and
-6.0 without). Device bypass is off in every deck, which costs about a fifth
-more than with it. A looser truncation tolerance was rejected because it
-doubled the residue error (design notes, section 4.22), and the probe's
+The spec check of the front end took 66.4 minutes and its three planted
+faults 2.7 minutes more. The drawn core's configuration ended after 25.9
+minutes (spec 16.9, its layout slip 9.0). CI stops a run after 7,200
+seconds, and the whole run is still well beyond the specification's aim of
+30 minutes. Earlier the same day the files of 1096e41 took 49.3 minutes
+on the same machine, and 54.5 with the drawn core on two cores beside the
+front end's eight (verification run of d521dfd), so the Makefile keeps
+both configurations on every core.
+
+The same work takes very different times on machines of this kind. The
+verification run of 1096e41, with the same circuits and benches and both
+configurations on all eight cores, took 135 wall minutes on the machine of
+that day (probe 37.0 to 46.9 and supply 5.0 to 7.0 minutes a run). CI's
+runs of these circuits with that Makefile took 7,021 seconds once and more
+than 7,200 on 1096e41, so a CI machine can be as slow as that one.
+
+The probe takes half of the run-minutes, and the decimator in co-simulation
+costs nothing measurable (a 2 us cut of the deck ran 5.5 CPU-minutes with it
+and 6.0 without). Device bypass is off in every deck, which costs about a
+fifth more than with it. A looser truncation tolerance was rejected because
+it doubled the residue error (design notes, section 4.22), and the probe's
 time points cluster in the 8 ns after each clock edge, where the clock
 generator, the switch drivers and the quantizer switch one after another
 (section 4.23).
