@@ -540,9 +540,7 @@ which they were met.
    run of commit 14009e7, the same files but for the drawn core's
    time-outs, took 69.4 minutes and 629 run-minutes on that machine later
    the same day, with the same figures. The run time is set by the
-   machine, and no bench has been made cheaper yet. The extracted benches of
-   the drawn core now allow 60 minutes a run, since they took 23 to 27
-   minutes on the slower machine.
+   machine, and no bench has been made cheaper yet.
 
 5. Drawn core
 =============
@@ -812,7 +810,9 @@ which they were met.
    them at 14 to 19 minutes each alone (10 in the verification run of
    commit 20a2c76), and during that run it also carried both
    configurations side by side and up to ten runs of this work's own,
-   outside CI. Both benches of that configuration now allow 60 minutes.
+   outside CI. Both benches of that configuration now allow 60 minutes,
+   since they took 23 to 27 minutes a run in the verification run of
+   commit 1096e41.
 
 6. Model and decimator
 ======================

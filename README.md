@@ -256,23 +256,14 @@ wall time of one run from its folder's first to its last file.
 
 The spec check of the front end took 66.4 minutes and its three planted
 faults 2.7 minutes more. The drawn core's configuration ended after 25.9
-minutes (spec 16.9, its layout slip 9.0). CI stops a run after 7,200
-seconds, and the whole run is still well beyond the specification's aim of
-30 minutes. Earlier the same day the files of 1096e41 took 49.3 minutes
-on the same machine, and 54.5 with the drawn core on two cores beside the
-front end's eight (verification run of d521dfd), so the Makefile keeps
-both configurations on every core.
+minutes (spec 16.9, its layout slip 9.0). The whole run is still well
+beyond the specification's aim of 30 minutes. The same files took 49.3 to
+135 minutes on machines of this kind, and CI stopped its run of 1096e41
+after 7,200 seconds (design notes, section 4.26).
 
-The same work takes very different times on machines of this kind. The
-verification run of 1096e41, with the same circuits and benches and both
-configurations on all eight cores, took 135 wall minutes on the machine of
-that day (probe 37.0 to 46.9 and supply 5.0 to 7.0 minutes a run). CI's
-runs of these circuits with that Makefile took 7,021 seconds once and more
-than 7,200 on 1096e41, so a CI machine can be as slow as that one.
-
-The probe takes half of the run-minutes, and the decimator in co-simulation
-costs nothing measurable (a 2 us cut of the deck ran 5.5 CPU-minutes with it
-and 6.0 without). Device bypass is off in every deck, which costs about a
+The probe takes about half of the run-minutes, and the decimator in
+co-simulation costs nothing measurable (a 2 us cut of the deck ran 5.5
+CPU-minutes with it and 6.0 without). Device bypass is off in every deck, which costs about a
 fifth more than with it. A looser truncation tolerance was rejected because
 it doubled the residue error (design notes, section 4.22), and the probe's
 time points cluster in the 8 ns after each clock edge, where the clock
